@@ -17,6 +17,13 @@ generate: build/gen/sasexg_capfb.spice
 build/gen/sasexg_capfb.spice: tools/gen_capfb.py
 	$(PYTHON) tools/gen_capfb.py $@
 
+# drawn LNA core
+.PHONY: layout
+layout: build/gds/sasexg_lna.gds
+
+build/gds/sasexg_lna.gds: layout/sasexg_lna.py tools/gen_capfb.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sasexg_lna.py
+
 # measurement code
 test:
 	$(PYTHON) -m pytest -q tests
@@ -58,6 +65,11 @@ powerup: generate
 SOURCE ?= schematic, signoff run of commit $(shell git rev-parse --short HEAD)
 plots:
 	$(PYTHON) tools/plot_datasheet.py build/signoff/sasexg/spec doc/plots --source "$(SOURCE)"
+
+# layout rules of the drawn LNA
+.PHONY: rules
+rules: build/gds/sasexg_lna.gds
+	$(PYTHON) layout/check_rules.py build/gds/sasexg_lna.gds
 
 clean:
 	rm -rf build

@@ -60,11 +60,11 @@ echo "margin_drv_bottom_mv = $&margin_drv_bottom_mv"
 
 * transfer from 10 uHz
 * The figures above come from Newton's operating point, which shows the DC
-* leakage on the input nodes. The sweep runs at the end of a 10 ms transient
+* leakage on the input nodes. The sweep runs at the end of a 25 ms transient
 * (optran with no Newton step) with the supplies on from the start, the input
 * network starting at its nodeset and the restore holding it at VREF, because
 * at slow_cold Newton finds no point for the teraohm input nodes.
-optran 0 0 0 10u 10m 0
+optran 0 0 0 1u 25m 1u
 ac dec 10 10u 1meg
 let vind = v(sp) - v(sn)
 write ac.raw frequency v(out) vind

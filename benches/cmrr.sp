@@ -22,16 +22,18 @@ cl    out   0  {cload}
 .options itl1=2000
 
 .control
-* Operating point from a 10 ms transient (optran with no Newton step). The
+* Operating point from a 25 ms transient (optran with no Newton step). The
 * supplies are on from the start, the input network starts at its nodeset
-* (VREF), and the restore holds it there until the timer releases. Newton
-* fails on some mismatch samples: gmin stepping pulls the timer low and meets
-* the fold of its latch. The LNA output keeps the offset that the release
+* (VREF), and the restore holds it there until both phases have run. Newton
+* fails on some mismatch samples: gmin stepping pulls the timers low and meets
+* the fold of their latches. The LNA output keeps the offset that the release
 * leaves, which the pseudo-resistors remove with a time constant near 80 s.
-optran 0 0 0 10u 10m 0
+optran 0 0 0 1u 25m 1u
 op
 let lna_offset = abs(v(xdut.lna_out) - v(vref)) * 1e3
 echo "lna_offset_mv = $&lna_offset"
+let out_offset = abs(v(out) - v(vref)) * 1e3
+echo "out_offset_mv = $&out_offset"
 
 * differential at the mains frequency
 ac lin 1 50 50

@@ -38,12 +38,12 @@ vinjd drv_inn out     dc 0 ac 0
 .options itl1=2000
 
 .control
-* Operating point from a 10 ms transient (optran with no Newton step). The
+* Operating point from a 25 ms transient (optran with no Newton step). The
 * supplies are on from the start, the input network starts at its nodeset
 * (VREF), and the restore holds it there until the timer releases. At
 * slow_cold Newton finds no point for the teraohm input nodes, and its
 * fallback leaves them off VREF.
-optran 0 0 0 10u 10m 0
+optran 0 0 0 1u 25m 1u
 * LNA
 ac dec 20 100 100meg
 let loopgain = -v(lna_out) / v(fb)

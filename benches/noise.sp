@@ -22,12 +22,12 @@ cl    out   0  {cload}
 .options itl1=2000
 
 .control
-* Operating point from a 10 ms transient (optran with no Newton step). The
+* Operating point from a 25 ms transient (optran with no Newton step). The
 * supplies are on from the start, the input network starts at its nodeset
 * (VREF), and the restore holds it there until the timer releases. At
 * slow_cold Newton finds no point for the teraohm input nodes, and its
 * fallback leaves them off VREF.
-optran 0 0 0 10u 10m 0
+optran 0 0 0 1u 25m 1u
 * midband gain for the referral
 ac dec 20 10 1k
 let vind = v(sp) - v(sn)

@@ -10,44 +10,68 @@ sasexg restore bench
 .csparam ramp_end = {(1 + ramp_us) * 1u}
 .csparam half_vdd = {vdd / 2}
 .csparam vref_v   = {vref}
+.csparam fmains_hz = {fmains}
+.csparam amains_v  = {amains}
 
 * supply ramp after a flat microsecond at zero
 vdd   vdd   0  pwl(0 0 1u 0 {(1 + ramp_us) * 1u} {vdd})
 vref  vref  0  {vref}
 
-* The electrode offset reverses at 5 ms, a 0.6 V differential step that
-* saturates the LNA, and a 10 us pulse on rst restarts the restore.
-vsp   sp    0  pwl(0 {vref + eoffset/2} 5m {vref + eoffset/2} 5.001m {vref - eoffset/2})
-vsn   sn    0  pwl(0 {vref - eoffset/2} 5m {vref - eoffset/2} 5.001m {vref + eoffset/2})
+* electrodes: DC offset, then a reversal at 20 ms, a 0.6 V differential step
+* that saturates the LNA, with mains common mode in series
+vsp   sp    cm pwl(0 {vref + eoffset/2} 20m {vref + eoffset/2} 20.001m {vref - eoffset/2})
+vsn   sn    cm pwl(0 {vref - eoffset/2} 20m {vref - eoffset/2} 20.001m {vref + eoffset/2})
+vcm   cm    0  sin(0 {amains} {fmains} 0 0 0)
 rsp   sp    inp {rsource}
 rsn   sn    inn {rsource}
-vrst  rst   0  pwl(0 0 5.01m 0 5.011m {vdd} 5.02m {vdd} 5.021m 0)
+vrst  rst   0  pwl(0 0 20.01m 0 20.011m {vdd} 20.02m {vdd} 20.021m 0)
 
 xdut  vdd 0 inp inn vref out rst sasexg_channel
 cl    out   0  {cload}
 
-.options itl1=2000 method=gear
+.options itl1=2000 method=gear reltol=1e-4 abstol=1e-13
 
 .control
-save v(vdd) v(xdut.restore) v(xdut.lna_out) v(out) @n.xdut.xdrv.xm5.nsg13_lv_pmos[ids]
-tran 1u 10.5m
-write restore.raw v(vdd) v(xdut.restore) v(xdut.lna_out) v(out)
+set num_threads=1
+save v(vdd) v(xdut.hold) v(xdut.release) v(xdut.lna_out) v(out) v(cm) @n.xdut.xdrv.xm5.nsg13_lv_pmos[ids]
+
+* first pass finds the power-on release
+tran 2u 16m
+meas tran release_first when v(xdut.release)=$&half_vdd rise=1
+
+* Second pass with the mains phase set so that its peak falls on the release,
+* where the inputs store the most common mode.
+let phase_deg = 90 - 360 * fmains_hz * release_first
+alter @vcm[sin] = [ 0 $&amains_v $&fmains_hz 0 0 $&phase_deg ]
+tran 2u 40m
+write restore.raw v(vdd) v(xdut.hold) v(xdut.release) v(xdut.lna_out) v(out) v(cm)
 
 * power-on release
-meas tran release_s when v(xdut.restore)=$&half_vdd fall=1
+meas tran hold_end when v(xdut.hold)=$&half_vdd fall=1
+meas tran release_s when v(xdut.release)=$&half_vdd rise=1
 let release_after_ramp_us = (release_s - ramp_end) * 1e6
 echo "release_after_ramp_us = $&release_after_ramp_us"
+let settle_phase_ms = (release_s - hold_end) * 1e3
+echo "settle_phase_ms = $&settle_phase_ms"
+meas tran cm_at_release find v(cm) at=release_s
+let cm_at_release_mv = cm_at_release * 1e3
+echo "cm_at_release_mv = $&cm_at_release_mv"
 
-* channel 1 ms after each release
+* channel 1 ms after the power-on release
 let settled = release_s + 1m
 meas tran lna_power_on_v find v(xdut.lna_out) at=$&settled
 let power_on_offset_mv = abs(lna_power_on_v - vref_v) * 1e3
 echo "power_on_offset_mv = $&power_on_offset_mv"
+meas tran out_power_on_v find v(out) at=$&settled
+let power_on_out_offset_mv = abs(out_power_on_v - vref_v) * 1e3
+echo "power_on_out_offset_mv = $&power_on_out_offset_mv"
 meas tran tail_power_on find @n.xdut.xdrv.xm5.nsg13_lv_pmos[ids] at=$&settled
 let tail_power_on_ua = tail_power_on * 1e6
 echo "tail_power_on_ua = $&tail_power_on_ua"
-meas tran rst_release_s when v(xdut.restore)=$&half_vdd fall=2
-let rst_restore_ms = (rst_release_s - 5.01m) * 1e3
+
+* channel 1 ms after the release that follows rst
+meas tran rst_release_s when v(xdut.release)=$&half_vdd rise=2
+let rst_restore_ms = (rst_release_s - 20.01m) * 1e3
 echo "rst_restore_ms = $&rst_restore_ms"
 let settled = rst_release_s + 1m
 meas tran lna_rst_v find v(xdut.lna_out) at=$&settled

@@ -2,7 +2,7 @@
 * sasexg_lna_ota.spice  low-noise two-stage Miller OTA
 *******************************************************************************
 
-.subckt sasexg_lna_ota vdd vss vbp inp inn out
+.subckt sasexg_lna_ota vdd vss vbp inp inn out hold
 
 * Both inputs are held only through teraohms, so the pair is thick-oxide
 * sg13_hv_pmos, which has no gate tunnelling. No thin-oxide gate may be added
@@ -25,6 +25,11 @@ xm7  out     vbp     vdd     vdd   sg13_lv_pmos  w=20u    l=2u    ng=2    as=6.8
 * second stage
 xm6  out     stage1  vss     vss   sg13_lv_nmos  w=64u    l=80u   ng=8    as=14.56p  ad=12.16p  ps=83.64u  pd=67.04u   $ W6/(2 W3) = 2/5, density and 14 S/A of xm3
 
+* restore clamp
+* While hold is high the second stage is switched off, so the output clamp
+* of sasexg_lna sinks only the 2 uA of xm7 whatever the offset.
+xm8  stage1  hold    vss     vss   sg13_lv_nmos  w=1u     l=0.13u ng=1    as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
+
 * compensation
 xrz   stage1  zero  vss  rppd      w=0.5u   l=96u   b=0                      $ 50 kohm, 1.4/gm6, zero in the left half plane
 xcc1  zero    out        cap_cmim  w=52.3u  l=52.3u                          $ 2 x 4.1 pF, upper edge near 10 kHz
@@ -36,13 +41,4 @@ xcc2  zero    out        cap_cmim  w=52.3u  l=52.3u
 * same size cancel it and load both inputs alike.
 xcn   stage1  inn        cap_cmim  w=20u    l=20u                           $ cancels xm2 overlap, 0.6 pF
 xcx   mirror  inp        cap_cmim  w=20u    l=20u                           $ twin of xcn, keeps inputs symmetric
-
-* wire load estimate
-cw_inp     inp     vss  50f                                                 $ pair gates and route, drawn as the mirror image of inn
-cw_inn     inn     vss  50f                                                 $ pair gates and route, drawn as the mirror image of inp
-cw_tail    tail    vss  1p                                                  $ pair n-well to substrate and route
-cw_mirror  mirror  vss  20f
-cw_stage1  stage1  vss  20f
-cw_out     out     vss  30f                                                 $ route to the driver and the feedback array
-cw_vbp     vbp     vss  10f                                                 $ shared bias line
 .ends

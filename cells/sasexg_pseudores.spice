@@ -7,7 +7,7 @@
 * through the stack, because a floating well's substrate leakage would have to
 * flow through the stack and would pull the input node far off VREF.
 
-.subckt sasexg_pseudores a b nw vss
+.subckt sasexg_pseudores a b nw
 
 * element 1
 xm1a a     m1 m1 nw sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.19p ps=2.68u pd=0.38u  $ 1/10 um thick oxide, no gate current
@@ -25,13 +25,6 @@ xm3b n3    m3 m3 nw sg13_hv_pmos w=1u l=10u ng=1 as=0.19p ad=0.34p ps=0.38u pd=2
 xm4a n3    m4 m4 nw sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.19p ps=2.68u pd=0.38u  $ four elements for 1.8 TOhm at fast_hot
 xm4b b     m4 m4 nw sg13_hv_pmos w=1u l=10u ng=1 as=0.19p ad=0.34p ps=0.38u pd=2.68u
 
-* shared well to substrate
-* The kit has no NWell-to-substrate diode for ngspice, so the junction is
-* modelled here with the area and sidewall saturation currents of the kit's
-* deep-NWell diode (ddnwpsub), a pessimistic stand-in.
-dwell vss nw dwell_sub area=156 pj=110                                                   $ one 3u x 52u NWell strip under all eight devices
-.model dwell_sub d (is=4.052e-18 jsw=17.26e-18 n=1.01 xti=2.112 cjo=70e-18 mj=0.39 vj=0.34 cjsw=471e-18 mjsw=0.28)
-
-* wire load estimate
-cwa  a  vss 0.5f                                                                         $ stub to the input node
+* The shared NWell's junction to the substrate loads only VREF and vss, so
+* it is left out of the netlist.
 .ends

@@ -85,13 +85,7 @@ def netlist():
                 tag = f"r{row + 1:02d}c{column + 1:02d}"
                 lines.append(f"xc_ring_{tag} vss  vss  cap_cmim w={side} l={side}")
 
-    lines += [
-        "",
-        "* wire load estimate",
-        "cw_inp inp vss 150f                                                 $ mirrored routes to the OTA, alike",
-        "cw_inn inn vss 150f",
-        ".ends",
-    ]
+    lines += [".ends"]
     return "\n".join(lines) + "\n"
 
 
