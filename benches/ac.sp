@@ -7,6 +7,15 @@ sasexg ac bench
 .include ../cells/sasexg_channel.spice
 .include sasexg_nodeset.spice
 
+* Saturation voltages of the LNA's xm5, xm6 and xm7 from the schematic
+* operating point of each corner, told apart by its supply. Device probes
+* inside the drawn core do not survive extraction, so the margins below use
+* these values with node voltages.
+.csparam vdsat5 = {vdd < 1.1 ? 0.109 : vdd < 1.25 ? 0.121 : 0.140}
+.csparam vdsat6 = {vdd < 1.1 ? 0.136 : vdd < 1.25 ? 0.154 : 0.185}
+.csparam vdsat7 = {vdd < 1.1 ? 0.109 : vdd < 1.25 ? 0.121 : 0.140}
+.csparam vcm    = 0.085            $ common mode budgeted on the inputs
+
 vdd   vdd   0  {vdd}
 vref  vref  0  {vref}
 
@@ -22,49 +31,46 @@ cl    out   0  {cload}
 .options itl1=2000
 
 .control
-save all @n.xdut.xlna.xota.xm1.nsg13_hv_pmos[igs] @n.xdut.xlna.xota.xm1.nsg13_hv_pmos[igd] @n.xdut.xlna.xota.xm1.nsg13_hv_pmos[igb] @n.xdut.xlna.xota.xm1.nsg13_hv_pmos[vdss]
-+ @n.xdut.xlna.xota.xm5.nsg13_lv_pmos[vdss] @n.xdut.xlna.xota.xm6.nsg13_lv_nmos[vdss]
-+ @n.xdut.xlna.xota.xm7.nsg13_lv_pmos[vdss] @n.xdut.xdrv.xm1.nsg13_lv_pmos[vdss]
-+ @n.xdut.xdrv.xm5.nsg13_lv_pmos[vdss]
+set num_threads=1
+save all @n.xdut.xdrv.xm1.nsg13_lv_pmos[vdss] @n.xdut.xdrv.xm5.nsg13_lv_pmos[vdss]
+
+* Operating point from a 25 ms transient (optran, no Newton step), with the
+* supplies ramped in 1 us and the input network starting at its nodeset
+* (VREF). Both restore phases run inside it, and the sweep starts from its end.
+* Steps are held to 1 us, because with larger steps, or with a step on the
+* supplies, the transient fails on some mismatch samples.
+optran 0 0 0 1u 25m 1u
 op
 
-* input nodes and gate current
+* input nodes and output, at the end of the transient
 let vinp_mv = (v(xdut.xlna.gp) - v(vref)) * 1e3
 echo "vinp_mv = $&vinp_mv"
 let vinn_mv = (v(xdut.xlna.gn) - v(vref)) * 1e3
 echo "vinn_mv = $&vinn_mv"
-let ig_m1_fa = (@n.xdut.xlna.xota.xm1.nsg13_hv_pmos[igs] + @n.xdut.xlna.xota.xm1.nsg13_hv_pmos[igd] + @n.xdut.xlna.xota.xm1.nsg13_hv_pmos[igb]) * 1e15
-echo "ig_m1_fa = $&ig_m1_fa"
 let lna_out_offset_mv = (v(xdut.lna_out) - v(vref)) * 1e3
 echo "lna_out_offset_mv = $&lna_out_offset_mv"
 
-* headroom margins, in mV, at the edges of the signal and common-mode ranges
+* headroom margins with the common mode and the full swing of 150 mV
 let vsd1 = v(xdut.xlna.xota.tail) - v(xdut.xlna.xota.stage1)
 let vsd5 = v(vdd) - v(xdut.xlna.xota.tail)
-let vds6 = v(xdut.lna_out)
-let vsd7 = v(vdd) - v(xdut.lna_out)
+let margin_lna_top_mv = (vsd5 - vcm - vdsat5) * 1e3
+echo "margin_lna_top_mv = $&margin_lna_top_mv"
+let margin_lna_bottom_mv = (vsd1 - vcm - 0.1) * 1e3
+echo "margin_lna_bottom_mv = $&margin_lna_bottom_mv"
+let margin_lna_out_low_mv = (v(xdut.lna_out) - 0.15 - vdsat6 - 0.025) * 1e3
+echo "margin_lna_out_low_mv = $&margin_lna_out_low_mv"
+let margin_lna_out_high_mv = (v(vdd) - v(xdut.lna_out) - 0.15 - vdsat7) * 1e3
+echo "margin_lna_out_high_mv = $&margin_lna_out_high_mv"
+
+* driver margins, from its own devices (the driver is not drawn)
 let vsd1d = v(xdut.xdrv.tail) - v(xdut.xdrv.stage1)
 let vsd5d = v(vdd) - v(xdut.xdrv.tail)
-let margin_lna_top_mv = (vsd5 - 0.05 - @n.xdut.xlna.xota.xm5.nsg13_lv_pmos[vdss]) * 1e3
-echo "margin_lna_top_mv = $&margin_lna_top_mv"
-let margin_lna_bottom_mv = (vsd1 - 0.05 - 0.1) * 1e3
-echo "margin_lna_bottom_mv = $&margin_lna_bottom_mv"
-let margin_lna_out_low_mv = (vds6 - 0.15 - @n.xdut.xlna.xota.xm6.nsg13_lv_nmos[vdss] - 0.025) * 1e3
-echo "margin_lna_out_low_mv = $&margin_lna_out_low_mv"
-let margin_lna_out_high_mv = (vsd7 - 0.15 - @n.xdut.xlna.xota.xm7.nsg13_lv_pmos[vdss]) * 1e3
-echo "margin_lna_out_high_mv = $&margin_lna_out_high_mv"
 let margin_drv_top_mv = (vsd5d - 0.15 - 0.025 - @n.xdut.xdrv.xm5.nsg13_lv_pmos[vdss]) * 1e3
 echo "margin_drv_top_mv = $&margin_drv_top_mv"
 let margin_drv_bottom_mv = (vsd1d - 0.15 - 0.025 - @n.xdut.xdrv.xm1.nsg13_lv_pmos[vdss]) * 1e3
 echo "margin_drv_bottom_mv = $&margin_drv_bottom_mv"
 
 * transfer from 10 uHz
-* The figures above come from Newton's operating point, which shows the DC
-* leakage on the input nodes. The sweep runs at the end of a 25 ms transient
-* (optran with no Newton step) with the supplies on from the start, the input
-* network starting at its nodeset and the restore holding it at VREF, because
-* at slow_cold Newton finds no point for the teraohm input nodes.
-optran 0 0 0 1u 25m 1u
 ac dec 10 10u 1meg
 let vind = v(sp) - v(sn)
 write ac.raw frequency v(out) vind

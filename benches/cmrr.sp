@@ -22,12 +22,14 @@ cl    out   0  {cload}
 .options itl1=2000
 
 .control
-* Operating point from a 25 ms transient (optran with no Newton step). The
-* supplies are on from the start, the input network starts at its nodeset
-* (VREF), and the restore holds it there until both phases have run. Newton
-* fails on some mismatch samples: gmin stepping pulls the timers low and meets
-* the fold of their latches. The LNA output keeps the offset that the release
-* leaves, which the pseudo-resistors remove with a time constant near 80 s.
+set num_threads=1
+* Operating point from a 25 ms transient (optran, no Newton step), with the
+* supplies ramped in 1 us and the input network starting at its nodeset
+* (VREF). Both restore phases run inside it. Steps are held to 1 us, because
+* with larger steps, or with a step on the supplies, the transient fails on
+* some mismatch samples.
+* The LNA output keeps the offset that the release leaves, which the
+* pseudo-resistors remove with a time constant near 80 s.
 optran 0 0 0 1u 25m 1u
 op
 let lna_offset = abs(v(xdut.lna_out) - v(vref)) * 1e3

@@ -5,20 +5,11 @@ sasexg lna_core bench
 *******************************************************************************
 .include sasexg_params.spice
 .include ../cells/sasexg_bias.spice
+.include ../cells/sasexg_restore.spice
 .include ../cells/sasexg_lna.spice
 
 vdd      vdd      0  {vdd}
 vref     vref     0  {vref}
-
-* restore sequence
-* A 1 ms RC from vdd times the power-on restore: hold clamps the inputs and
-* the output until 0.7 ms, the settling elements run until 2.3 ms, then both
-* are released. In DC the RC node sits at vdd, so the AC sweep sees the
-* released state that the transient ends in.
-rtimer   timer    vdd  1meg
-ctimer   timer    0    1n
-bhold    hold     0    v = v(vdd) / (1 + exp((v(timer) - 0.5 * v(vdd)) / 0.01))
-brelease release  0    v = v(vdd) / (1 + exp((0.9 * v(vdd) - v(timer)) / 0.005))
 
 * electrodes through their source resistance, both at VREF
 vsp   sp    0  dc {vref} ac 0.5
@@ -27,6 +18,7 @@ rsp   sp    inp {rsource}
 rsn   sn    inn {rsource}
 
 xbias vdd 0 vbp sasexg_bias
+xrst  vdd 0 vbp vref 0 hold release sasexg_restore
 xlna  vdd 0 vbp vref inp inn out out hold release sasexg_lna
 
 * The OTA inputs are held only through teraohms, so every node of the input
@@ -42,8 +34,11 @@ xlna  vdd 0 vbp vref inp inn out out hold release sasexg_lna
 .control
 set num_threads=1
 
-* operating point from a 10 ms transient with no Newton step, as in the ac bench
-optran 0 0 0 10u 10m 0
+* Operating point from a 25 ms transient with no Newton step, long enough for
+* the restore to release (about 9 ms at tt, later at slow corners). Keep the
+* 1 us steps and the 1 us supply ramp: coarser steps or a step supply fail the
+* transient on some corners.
+optran 0 0 0 1u 25m 1u
 ac dec 10 10 1k
 let vind = v(sp) - v(sn)
 let gain = db(v(out) / vind)

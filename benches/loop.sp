@@ -14,8 +14,8 @@ rsp   sp    inp {rsource}
 rsn   sn    inn {rsource}
 
 xbias vdd 0 vbp sasexg_bias
-xlna  vdd 0 vbp vref inp inn lna_out fb restore sasexg_lna
-xrst  vdd 0 vbp 0 restore sasexg_restore
+xlna  vdd 0 vbp vref inp inn lna_out fb hold release sasexg_lna
+xrst  vdd 0 vbp vref 0 hold release sasexg_restore
 xdrv  vdd 0 vbp lna_out drv_inn out sasexg_driver
 cl    out   0  {cload}
 cw    vbp   0  30f
@@ -38,11 +38,12 @@ vinjd drv_inn out     dc 0 ac 0
 .options itl1=2000
 
 .control
-* Operating point from a 25 ms transient (optran with no Newton step). The
-* supplies are on from the start, the input network starts at its nodeset
-* (VREF), and the restore holds it there until the timer releases. At
-* slow_cold Newton finds no point for the teraohm input nodes, and its
-* fallback leaves them off VREF.
+set num_threads=1
+* Operating point from a 25 ms transient (optran, no Newton step), with the
+* supplies ramped in 1 us and the input network starting at its nodeset
+* (VREF). Both restore phases run inside it. Steps are held to 1 us, because
+* with larger steps, or with a step on the supplies, the transient fails on
+* some mismatch samples.
 optran 0 0 0 1u 25m 1u
 * LNA
 ac dec 20 100 100meg

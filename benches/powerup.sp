@@ -30,6 +30,7 @@ cl    out   0  {cload}
 .options itl1=2000 method=gear
 
 .control
+set num_threads=1
 save v(xdut.restore) v(xdut.lna_out) v(out)
 tran 1u 2 0 10m
 

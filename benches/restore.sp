@@ -17,14 +17,14 @@ sasexg restore bench
 vdd   vdd   0  pwl(0 0 1u 0 {(1 + ramp_us) * 1u} {vdd})
 vref  vref  0  {vref}
 
-* electrodes: DC offset, then a reversal at 20 ms, a 0.6 V differential step
+* electrodes: DC offset, then a reversal at 32 ms, a 0.6 V differential step
 * that saturates the LNA, with mains common mode in series
-vsp   sp    cm pwl(0 {vref + eoffset/2} 20m {vref + eoffset/2} 20.001m {vref - eoffset/2})
-vsn   sn    cm pwl(0 {vref - eoffset/2} 20m {vref - eoffset/2} 20.001m {vref + eoffset/2})
+vsp   sp    cm pwl(0 {vref + eoffset/2} 32m {vref + eoffset/2} 32.001m {vref - eoffset/2})
+vsn   sn    cm pwl(0 {vref - eoffset/2} 32m {vref - eoffset/2} 32.001m {vref + eoffset/2})
 vcm   cm    0  sin(0 {amains} {fmains} 0 0 0)
 rsp   sp    inp {rsource}
 rsn   sn    inn {rsource}
-vrst  rst   0  pwl(0 0 20.01m 0 20.011m {vdd} 20.02m {vdd} 20.021m 0)
+vrst  rst   0  pwl(0 0 32.01m 0 32.011m {vdd} 32.02m {vdd} 32.021m 0)
 
 xdut  vdd 0 inp inn vref out rst sasexg_channel
 cl    out   0  {cload}
@@ -33,7 +33,7 @@ cl    out   0  {cload}
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.hold) v(xdut.release) v(xdut.lna_out) v(out) v(cm) @n.xdut.xdrv.xm5.nsg13_lv_pmos[ids]
+save v(vdd) v(xdut.hold) v(xdut.release) v(xdut.lna_out) v(out) v(cm) v(xdut.xlna.gp) v(xdut.xlna.gn) @n.xdut.xdrv.xm5.nsg13_lv_pmos[ids]
 
 * first pass finds the power-on release
 tran 2u 16m
@@ -43,7 +43,7 @@ meas tran release_first when v(xdut.release)=$&half_vdd rise=1
 * where the inputs store the most common mode.
 let phase_deg = 90 - 360 * fmains_hz * release_first
 alter @vcm[sin] = [ 0 $&amains_v $&fmains_hz 0 0 $&phase_deg ]
-tran 2u 40m
+tran 2u 52m
 write restore.raw v(vdd) v(xdut.hold) v(xdut.release) v(xdut.lna_out) v(out) v(cm)
 
 * power-on release
@@ -56,6 +56,13 @@ echo "settle_phase_ms = $&settle_phase_ms"
 meas tran cm_at_release find v(cm) at=release_s
 let cm_at_release_mv = cm_at_release * 1e3
 echo "cm_at_release_mv = $&cm_at_release_mv"
+
+* input common mode over the mains cycle after the release
+let after = release_s + 20m
+meas tran input_high max v(xdut.xlna.gp) from=release_s to=$&after
+meas tran input_low min v(xdut.xlna.gp) from=release_s to=$&after
+let input_cm_peak_mv = max(input_high - vref_v, vref_v - input_low) * 1e3
+echo "input_cm_peak_mv = $&input_cm_peak_mv"
 
 * channel 1 ms after the power-on release
 let settled = release_s + 1m
@@ -71,7 +78,7 @@ echo "tail_power_on_ua = $&tail_power_on_ua"
 
 * channel 1 ms after the release that follows rst
 meas tran rst_release_s when v(xdut.release)=$&half_vdd rise=2
-let rst_restore_ms = (rst_release_s - 20.01m) * 1e3
+let rst_restore_ms = (rst_release_s - 32.01m) * 1e3
 echo "rst_restore_ms = $&rst_restore_ms"
 let settled = rst_release_s + 1m
 meas tran lna_rst_v find v(xdut.lna_out) at=$&settled

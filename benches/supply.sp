@@ -21,7 +21,11 @@ cl    out   0  {cload}
 .options itl1=2000 method=gear
 
 .control
-* Idle current is taken from a transient, so a wrongly converged operating point shows up.
+set num_threads=1
+* Operating point from a 25 ms transient that runs both restore phases, as in
+* the other channel decks, then the idle current from a short transient, so a
+* wrongly converged point shows up.
+optran 0 0 0 1u 25m 1u
 tran 1u 200u
 meas tran idd avg i(vdd) from=100u to=200u
 let idd_ua = -idd * 1e6

@@ -22,11 +22,12 @@ cl    out   0  {cload}
 .options itl1=2000 method=gear
 
 .control
-* Operating point from a 25 ms transient (optran with no Newton step). The
-* supplies are on from the start, the input network starts at its nodeset
-* (VREF), and the restore holds it there until the timer releases. At
-* slow_cold Newton finds no point for the teraohm input nodes, and its
-* fallback leaves them off VREF.
+set num_threads=1
+* Operating point from a 25 ms transient (optran, no Newton step), with the
+* supplies ramped in 1 us and the input network starting at its nodeset
+* (VREF). Both restore phases run inside it. Steps are held to 1 us, because
+* with larger steps, or with a step on the supplies, the transient fails on
+* some mismatch samples.
 optran 0 0 0 1u 25m 1u
 tran 10u 60m
 write thd.raw time v(out) v(vref)

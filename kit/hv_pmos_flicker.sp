@@ -18,6 +18,7 @@ hout  out  0    vsen 1e6
 rout  out  0    1e6
 
 .control
+set num_threads=1
 op
 let gm_over_id = @n.xm1.nsg13_hv_pmos[gm] / @n.xm1.nsg13_hv_pmos[ids]
 echo "gm_over_id = $&gm_over_id"

@@ -11,6 +11,7 @@ vd    d    0    0.25
 xm1   d    g    s  s  sg13_hv_pmos w=3600u l=0.6u ng=180 as=690p ad=684p ps=3709u pd=3668.4u
 
 .control
+set num_threads=1
 save all @n.xm1.nsg13_hv_pmos[igs] @n.xm1.nsg13_hv_pmos[igd] @n.xm1.nsg13_hv_pmos[igb] @n.xm1.nsg13_hv_pmos[ids]
 op
 let gate_fa = -i(vg) * 1e15

@@ -26,6 +26,7 @@ xdut  vdd 0 inp inn vref out 0 sasexg_channel
 cl    out   0  {cload}
 
 .control
+set num_threads=1
 op
 let default_vinp_mv = (v(xdut.xlna.gp) - v(vref)) * 1e3
 echo "default_vinp_mv = $&default_vinp_mv"

@@ -11,6 +11,7 @@ xb    r   m  m  r  sg13_hv_pmos w=1u l=10u as=0.19p ad=0.34p ps=0.38u pd=2.68u
 va    a   r  dc 0 ac 1
 
 .control
+set num_threads=1
 * Each point is its own operating point, because a DC sweep carries
 * unconverged femtoampere solutions from one point to the next.
 foreach bias -0.2 -0.15 -0.1 -0.05 -0.02 0.02 0.05 0.1 0.15 0.2

@@ -12,6 +12,7 @@ xs    a   r  r  0  sasexg_pseudores
 va    a   r  dc 0 ac 1
 
 .control
+set num_threads=1
 ac lin 1 1u 1u
 let stack_r0_tohm = 1e-12 / real(-i(va))
 echo "stack_r0_tohm = $&stack_r0_tohm"

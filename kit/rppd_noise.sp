@@ -14,6 +14,7 @@ vdc   dc  0  0.1
 xrdc  dc  0  0 rppd w=1u l=100u b=0
 
 .control
+set num_threads=1
 op
 let resistance = 0.1 / (-i(vdc))
 echo "rppd_ohm = $&resistance"

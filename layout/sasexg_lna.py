@@ -14,18 +14,18 @@ from gen_capfb import COLUMNS, ROWS, core_map  # noqa: E402
 OUTPUT = os.path.join(ROOT, "build", "gds", "sasexg_lna.gds")
 
 # restore device group: PCell, total width and length in um, fingers
-# The settling elements xf1 to xf4 and xe1 to xe4 are one fingered PCell each,
-# four fingers in series. Placement offsets follow these sizes only where the
-# code computes them from the table; a new size needs a look at the island.
+# Placement offsets follow these sizes only where the code computes them from
+# the table; a new size needs a look at the island.
 RESTORE = {
-    "xsp": ("nmosHV", 1.0,   0.45, 1),
-    "xsn": ("nmosHV", 1.0,   0.45, 1),
-    "xso": ("nmos",   2.0,   0.13, 1),
-    "xe":  ("nmosHV", 2.0,   2.0,  4),
-    "xer": ("nmosHV", 2.0,   2.0,  4),
-    "xeb": ("pmos",   1.0, 200.0,  1),
-    "xep": ("pmos",   0.5,   0.5,  1),
-    "xed": ("nmos",   0.5,   5.0,  1),
+    "xsp": ("nmosHV", 1.0,   0.45,  1),
+    "xsn": ("nmosHV", 1.0,   0.45,  1),
+    "xso": ("nmos",   2.0,   0.13,  1),
+    "xf":  ("nmosHV", 0.5,   8.0,   1),
+    "xe":  ("nmosHV", 0.5,   8.0,   1),
+    "xer": ("nmosHV", 6.0,   2.0,  12),
+    "xeb": ("pmos",   1.0, 200.0,   1),
+    "xep": ("pmos",   0.5,   0.5,   1),
+    "xed": ("nmos",   0.5,   5.0,   1),
 }
 
 layout = db.Layout()
@@ -344,9 +344,7 @@ for mirror in (False, True):
     stack("m3", "m5", sign * 18.5, -60.0)
 
     # settling element: gp to vref, gn to fb
-    strips, top_y = hv_nmos("xe", sign * 12.5, mirror)
-    for strip in strips[1:-1]:
-        box("m1", strip - 0.08, BASE - 0.15, strip + 0.08, BASE + 0.5)
+    strips, top_y = hv_nmos("xe" if mirror else "xf", sign * 12.5, mirror)
     strip_via(strips[0], BASE + 0.1, BASE + 0.4)
     wire("m2", 0.3, (strips[0], BASE + 0.25), (sign * (16.13 - 0.98), BASE + 0.25))
     if mirror:
@@ -358,18 +356,21 @@ for mirror in (False, True):
         box("m1", strips[-1] - 0.08, BASE - 0.5, strips[-1] + 0.08, BASE)
 wire("m5", 0.6, (-18.5, -60.0), (SO_X + 0.405, -60.0))
 label("hold", "m5", 0.0, -60.0)
-wire("m1", 0.3, (-3.1, BASE + 0.9), (3.1, BASE + 0.9))
+wire("m1", 0.3, (-4.3, BASE + 0.9), (4.3, BASE + 0.9))
 wire("m1", 0.3, (7.5, BASE + 0.9), (7.5, BASE + 1.8))
 stack("m1", "m3", 7.5, BASE + 1.8)
 wire("m3", 0.6, (7.5, BASE + 1.8), (7.5, -63.5))
 stack("m2", "m3", 7.5, -63.5)
 
-# replica below the tap, drains tied to its gates
+# replica below the tap, centred, drains tied to its gates
 REPLICA = BASE - 2.3
-restore_device("xer", -12.5, REPLICA)
-gate_bar(-12.16, -3.02, REPLICA - 0.62)
-for k in range(5):
-    strip = -12.5 + 0.15 + 2.38 * k
+_, _, REPLICA_L, REPLICA_FINGERS = RESTORE["xer"]
+REPLICA_PITCH = REPLICA_L + 0.38
+REPLICA_X = -round((0.3 + REPLICA_PITCH * REPLICA_FINGERS) / 2, 2)
+restore_device("xer", REPLICA_X, REPLICA)
+gate_bar(REPLICA_X + 0.34, REPLICA_X + 0.34 + REPLICA_PITCH * (REPLICA_FINGERS - 1) + REPLICA_L, REPLICA - 0.62)
+for k in range(REPLICA_FINGERS + 1):
+    strip = REPLICA_X + 0.15 + REPLICA_PITCH * k
     if k % 2 == 0:
         box("m1", strip - 0.08, REPLICA + 0.5, strip + 0.08, BASE - 0.5)
     else:
@@ -486,6 +487,19 @@ wire("m3", 0.6, (CHANNEL["mirror"], -128.0), (-140.0, -128.0))
 stack("m2", "m3", CHANNEL["stage1"], -131.0)
 box("m2", CHANNEL["stage1"] - 0.3, MIRROR_TOP + 8.7, CHANNEL["stage1"] + 0.3, -131.0)
 wire("m3", 0.6, (CHANNEL["stage1"], -131.0), (140.0, -131.0))
+
+# stage1 clamp xm8 beside the mirror, source on the vss bar, gate up to hold
+CLAMP_X, CLAMP_Y = 87.0, -130.0
+HOLD_X = 105.0
+pcell("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}, CLAMP_X, CLAMP_Y)
+box("m1", 86.0, CLAMP_Y + 0.35, CLAMP_X + 0.23, CLAMP_Y + 0.65)
+strip_via(CLAMP_X + 0.66, CLAMP_Y + 0.3, CLAMP_Y + 0.7)
+wire("m2", 0.3, (CLAMP_X + 0.66, CLAMP_Y + 0.5), (CLAMP_X + 0.66, -131.0))
+stack("m2", "m3", CLAMP_X + 0.66, -131.0)
+gate_bar(CLAMP_X + 0.255, CLAMP_X + 0.555, CLAMP_Y + 1.18)
+wire("m1", 0.3, (CLAMP_X + 0.405, CLAMP_Y + 1.4), (90.0, CLAMP_Y + 1.4))
+stack("m1", "m5", 90.0, CLAMP_Y + 1.4)
+wire("m5", 0.6, (90.0, CLAMP_Y + 1.4), (HOLD_X, CLAMP_Y + 1.4), (HOLD_X, -60.0))
 
 
 # -----------------------------------------------------------------------------
