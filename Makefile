@@ -7,7 +7,7 @@ CORNER  ?= tt
 BENCH   ?= channel
 PYTHON  ?= python3
 
-.PHONY: all generate test sim signoff check pending kit powerup plots clean
+.PHONY: all generate test sim signoff check pending kit powerup crossings plots clean
 
 all: generate
 
@@ -35,12 +35,12 @@ sim: generate
 # the whole sign-off of every configuration, then the open items
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: generate
+signoff: generate layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
-check: generate test signoff pending
+check: generate layout test rules signoff pending
 
 pending:
 	@echo "signoff/pending:"
@@ -50,7 +50,8 @@ pending:
 KIT_RUNS := pseudores_element:tt pseudores_element:slow_cold pseudores_element:fast_hot \
             pseudores_stack:tt pseudores_stack:fast_hot rppd_noise:tt \
             hv_pmos_flicker:tt hv_pmos_flicker:slow_cold hv_pmos_flicker:fast_hot \
-            hv_pmos_gate:tt hv_pmos_gate:fast_hot input_abstol:tt
+            hv_pmos_gate:tt hv_pmos_gate:fast_hot input_abstol:tt \
+            settling_element:tt settling_element:slow_cold settling_element:fast_hot
 kit:
 	@for run in $(KIT_RUNS); do \
 	  deck=$${run%%:*}; corner=$${run##*:}; \
@@ -60,6 +61,14 @@ kit:
 # channel from zero supply until the LNA output is back at VREF, outside CI
 powerup: generate
 	tools/kitrun.sh benches/powerup.sp $(CORNER)
+
+# each block's shortest bench at the crossings of the proof range, outside CI
+CROSSINGS := ss_hot ff_low_hot ff_high_cold ss_passive_bcs ff_passive_wcs
+CROSS_BENCHES := startup threshold loop loop_restore ac supply
+crossings: generate layout
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSSINGS); do \
+	  signoff sim signoff/extra/sasexg_extra.toml $$bench --corner $$corner | grep "^$$bench" || exit 1; \
+	done; done
 
 # datasheet curves from the last sign-off run, outside CI (needs matplotlib)
 SOURCE ?= schematic, signoff run of commit $(shell git rev-parse --short HEAD)

@@ -10,7 +10,8 @@ sasexg ac bench
 * Saturation voltages of the LNA's xm5, xm6 and xm7 from the schematic
 * operating point of each corner, told apart by its supply. Device probes
 * inside the drawn core do not survive extraction, so the margins below use
-* these values with node voltages.
+* these values with node voltages, named as in the extracted core (x1/n
+* becomes x1_n).
 .csparam vdsat5 = {vdd < 1.1 ? 0.109 : vdd < 1.25 ? 0.121 : 0.140}
 .csparam vdsat6 = {vdd < 1.1 ? 0.136 : vdd < 1.25 ? 0.154 : 0.185}
 .csparam vdsat7 = {vdd < 1.1 ? 0.109 : vdd < 1.25 ? 0.121 : 0.140}
@@ -28,7 +29,7 @@ rsn   sn    inn {rsource}
 xdut  vdd 0 inp inn vref out 0 sasexg_channel
 cl    out   0  {cload}
 
-.options itl1=2000
+.options itl1=2000 reltol=1e-4 abstol=1e-13
 
 .control
 set num_threads=1
@@ -37,9 +38,9 @@ save all @n.xdut.xdrv.xm1.nsg13_lv_pmos[vdss] @n.xdut.xdrv.xm5.nsg13_lv_pmos[vds
 * Operating point from a 25 ms transient (optran, no Newton step), with the
 * supplies ramped in 1 us and the input network starting at its nodeset
 * (VREF). Both restore phases run inside it, and the sweep starts from its end.
-* Steps are held to 1 us, because with larger steps, or with a step on the
-* supplies, the transient fails on some mismatch samples.
-optran 0 0 0 1u 25m 1u
+* The tight tolerances and the supply ramp keep the transient from failing on
+* some mismatch samples.
+optran 0 0 0 10u 25m 1u
 op
 
 * input nodes and output, at the end of the transient
@@ -51,8 +52,8 @@ let lna_out_offset_mv = (v(xdut.lna_out) - v(vref)) * 1e3
 echo "lna_out_offset_mv = $&lna_out_offset_mv"
 
 * headroom margins with the common mode and the full swing of 150 mV
-let vsd1 = v(xdut.xlna.xota.tail) - v(xdut.xlna.xota.stage1)
-let vsd5 = v(vdd) - v(xdut.xlna.xota.tail)
+let vsd1 = v(xdut.xlna.xota_tail) - v(xdut.xlna.xota_stage1)
+let vsd5 = v(vdd) - v(xdut.xlna.xota_tail)
 let margin_lna_top_mv = (vsd5 - vcm - vdsat5) * 1e3
 echo "margin_lna_top_mv = $&margin_lna_top_mv"
 let margin_lna_bottom_mv = (vsd1 - vcm - 0.1) * 1e3

@@ -19,18 +19,17 @@ rsn   sn    inn {rsource}
 xdut  vdd 0 inp inn vref out 0 sasexg_channel
 cl    out   0  {cload}
 
-.options itl1=2000
+.options itl1=2000 reltol=1e-4 abstol=1e-13
 
 .control
 set num_threads=1
 * Operating point from a 25 ms transient (optran, no Newton step), with the
 * supplies ramped in 1 us and the input network starting at its nodeset
-* (VREF). Both restore phases run inside it. Steps are held to 1 us, because
-* with larger steps, or with a step on the supplies, the transient fails on
-* some mismatch samples.
+* (VREF). Both restore phases run inside it. The tight tolerances and the
+* supply ramp keep the transient from failing on some mismatch samples.
 * The LNA output keeps the offset that the release leaves, which the
 * pseudo-resistors remove with a time constant near 80 s.
-optran 0 0 0 1u 25m 1u
+optran 0 0 0 10u 25m 1u
 op
 let lna_offset = abs(v(xdut.lna_out) - v(vref)) * 1e3
 echo "lna_offset_mv = $&lna_offset"

@@ -24,21 +24,20 @@ xlna  vdd 0 vbp vref inp inn out out hold release sasexg_lna
 * The OTA inputs are held only through teraohms, so every node of the input
 * network starts at VREF.
 .nodeset v(xlna.gp)=0.37 v(xlna.gn)=0.37 v(out)=0.37
-+ v(xlna.xrp.n1)=0.37 v(xlna.xrp.n2)=0.37 v(xlna.xrp.n3)=0.37
-+ v(xlna.xrp.m1)=0.37 v(xlna.xrp.m2)=0.37 v(xlna.xrp.m3)=0.37 v(xlna.xrp.m4)=0.37
-+ v(xlna.xrn.n1)=0.37 v(xlna.xrn.n2)=0.37 v(xlna.xrn.n3)=0.37
-+ v(xlna.xrn.m1)=0.37 v(xlna.xrn.m2)=0.37 v(xlna.xrn.m3)=0.37 v(xlna.xrn.m4)=0.37
++ v(xlna.xrp_n1)=0.37 v(xlna.xrp_n2)=0.37 v(xlna.xrp_n3)=0.37
++ v(xlna.xrp_m1)=0.37 v(xlna.xrp_m2)=0.37 v(xlna.xrp_m3)=0.37 v(xlna.xrp_m4)=0.37
++ v(xlna.xrn_n1)=0.37 v(xlna.xrn_n2)=0.37 v(xlna.xrn_n3)=0.37
++ v(xlna.xrn_m1)=0.37 v(xlna.xrn_m2)=0.37 v(xlna.xrn_m3)=0.37 v(xlna.xrn_m4)=0.37
 
-.options itl1=2000
+.options itl1=2000 reltol=1e-4 abstol=1e-13
 
 .control
 set num_threads=1
 
 * Operating point from a 25 ms transient with no Newton step, long enough for
-* the restore to release (about 9 ms at tt, later at slow corners). Keep the
-* 1 us steps and the 1 us supply ramp: coarser steps or a step supply fail the
-* transient on some corners.
-optran 0 0 0 1u 25m 1u
+* the restore to release (about 9 ms at tt, later at slow corners). The tight
+* tolerances and the supply ramp keep the transient from failing.
+optran 0 0 0 10u 25m 1u
 ac dec 10 10 1k
 let vind = v(sp) - v(sn)
 let gain = db(v(out) / vind)

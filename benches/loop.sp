@@ -30,21 +30,20 @@ vinjd drv_inn out     dc 0 ac 0
 
 * starting guess, as in the channel decks
 .nodeset v(xlna.gp)=0.37 v(xlna.gn)=0.37 v(lna_out)=0.37 v(fb)=0.37 v(out)=0.37 v(drv_inn)=0.37
-+ v(xlna.xrp.n1)=0.37 v(xlna.xrp.n2)=0.37 v(xlna.xrp.n3)=0.37
-+ v(xlna.xrp.m1)=0.37 v(xlna.xrp.m2)=0.37 v(xlna.xrp.m3)=0.37 v(xlna.xrp.m4)=0.37
-+ v(xlna.xrn.n1)=0.37 v(xlna.xrn.n2)=0.37 v(xlna.xrn.n3)=0.37
-+ v(xlna.xrn.m1)=0.37 v(xlna.xrn.m2)=0.37 v(xlna.xrn.m3)=0.37 v(xlna.xrn.m4)=0.37
++ v(xlna.xrp_n1)=0.37 v(xlna.xrp_n2)=0.37 v(xlna.xrp_n3)=0.37
++ v(xlna.xrp_m1)=0.37 v(xlna.xrp_m2)=0.37 v(xlna.xrp_m3)=0.37 v(xlna.xrp_m4)=0.37
++ v(xlna.xrn_n1)=0.37 v(xlna.xrn_n2)=0.37 v(xlna.xrn_n3)=0.37
++ v(xlna.xrn_m1)=0.37 v(xlna.xrn_m2)=0.37 v(xlna.xrn_m3)=0.37 v(xlna.xrn_m4)=0.37
 
-.options itl1=2000
+.options itl1=2000 reltol=1e-4 abstol=1e-13
 
 .control
 set num_threads=1
 * Operating point from a 25 ms transient (optran, no Newton step), with the
 * supplies ramped in 1 us and the input network starting at its nodeset
-* (VREF). Both restore phases run inside it. Steps are held to 1 us, because
-* with larger steps, or with a step on the supplies, the transient fails on
-* some mismatch samples.
-optran 0 0 0 1u 25m 1u
+* (VREF). Both restore phases run inside it. The tight tolerances and the
+* supply ramp keep the transient from failing on some mismatch samples.
+optran 0 0 0 10u 25m 1u
 * LNA
 ac dec 20 100 100meg
 let loopgain = -v(lna_out) / v(fb)

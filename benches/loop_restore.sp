@@ -29,14 +29,14 @@ vinjl fb      lna_out dc 0 ac 1
 * starting guess, as in the channel decks
 .nodeset v(xlna.gp)=0.37 v(xlna.gn)=0.37 v(lna_out)=0.37 v(fb)=0.37 v(out)=0.37
 
-.options itl1=2000
+.options itl1=2000 reltol=1e-4 abstol=1e-13
 
 .control
 set num_threads=1
 * Operating point from a 25 ms transient (optran, no Newton step), because at
-* slow_cold Newton does not converge with the gigaohm elements. Steps are held
-* to 1 us and the supplies ramp in 1 us, as in the channel decks.
-optran 0 0 0 1u 25m 1u
+* slow_cold Newton does not converge with the gigaohm elements. The options
+* and the supply ramp are those of the channel decks.
+optran 0 0 0 10u 25m 1u
 op
 let lna_out_mv = (v(lna_out) - v(vref)) * 1e3
 echo "lna_out_mv = $&lna_out_mv"

@@ -5,9 +5,10 @@
 * The OTA input nodes are held only through teraohms, so Newton's method does
 * not find them from a zero guess and ngspice falls back to a transient
 * operating point that leaves them wherever the ramp put them. Every node of
-* the input network starts at VREF here.
+* the input network starts at VREF here. The names are those of the extracted
+* core, where x1/n becomes x1_n.
 .nodeset v(xdut.xlna.gp)=0.37 v(xdut.xlna.gn)=0.37 v(xdut.lna_out)=0.37 v(out)=0.37
-+ v(xdut.xlna.xrp.n1)=0.37 v(xdut.xlna.xrp.n2)=0.37 v(xdut.xlna.xrp.n3)=0.37
-+ v(xdut.xlna.xrp.m1)=0.37 v(xdut.xlna.xrp.m2)=0.37 v(xdut.xlna.xrp.m3)=0.37 v(xdut.xlna.xrp.m4)=0.37
-+ v(xdut.xlna.xrn.n1)=0.37 v(xdut.xlna.xrn.n2)=0.37 v(xdut.xlna.xrn.n3)=0.37
-+ v(xdut.xlna.xrn.m1)=0.37 v(xdut.xlna.xrn.m2)=0.37 v(xdut.xlna.xrn.m3)=0.37 v(xdut.xlna.xrn.m4)=0.37
++ v(xdut.xlna.xrp_n1)=0.37 v(xdut.xlna.xrp_n2)=0.37 v(xdut.xlna.xrp_n3)=0.37
++ v(xdut.xlna.xrp_m1)=0.37 v(xdut.xlna.xrp_m2)=0.37 v(xdut.xlna.xrp_m3)=0.37 v(xdut.xlna.xrp_m4)=0.37
++ v(xdut.xlna.xrn_n1)=0.37 v(xdut.xlna.xrn_n2)=0.37 v(xdut.xlna.xrn_n3)=0.37
++ v(xdut.xlna.xrn_m1)=0.37 v(xdut.xlna.xrn_m2)=0.37 v(xdut.xlna.xrn_m3)=0.37 v(xdut.xlna.xrn_m4)=0.37

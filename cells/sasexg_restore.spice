@@ -61,12 +61,15 @@ xt2c run2     t2       vdd      vss    sasexg_restore_cmp
 *******************************************************************************
 * Outputs
 *******************************************************************************
+* The output drivers are long, so hold and release switch in about a
+* microsecond. Soft edges inject less charge into the input nodes, and
+* ngspice steps through them without collapsing its time step.
 xo1  holdb    run1     vdd      vdd    sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u
 xo2  holdb    run1     vss      vss    sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-xo3  hold     holdb    vdd      vdd    sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xo4  hold     holdb    vss      vss    sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xo5  release  run2     vdd      vdd    sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xo6  release  run2     vss      vss    sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xo3  hold     holdb    vdd      vdd    sg13_lv_pmos w=1u    l=2u   ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xo4  hold     holdb    vss      vss    sg13_lv_nmos w=0.5u  l=2u   ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xo5  release  run2     vdd      vdd    sg13_lv_pmos w=1u    l=2u   ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xo6  release  run2     vss      vss    sg13_lv_nmos w=0.5u  l=2u   ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
 * wire load estimate
 cw_hold    hold    vss  20f                                                $ to the LNA core
@@ -75,6 +78,8 @@ cw_ready   ready   vss  5f
 cw_clear   clear   vss  5f
 cw_rstb    rstb    vss  5f
 cw_t1      t1      vss  5f
+cw_run1    run1    vss  20f
+cw_run2    run2    vss  20f
 cw_t2      t2      vss  5f
 cw_holdb   holdb   vss  5f
 .ends

@@ -10,7 +10,8 @@ The plan of the channel was broken down by working concrete cases through it
 real loads). The table keeps each failing case, its severity, what was
 changed, and the test or run that now covers it. Cases 5, 12 and 13 came
 from a second reading of the plan, cases 14 to 18 from the first transistor
-runs.
+runs. Section 3 holds the cases against the first transistor cut and
+against the changed plan of the restore path, power-up and layout.
 
 2. Cases
 ========
@@ -116,9 +117,12 @@ The table lists the cases in the order they were found.
        core; a drawn input-node asymmetry of 8 fF alone limits CMRR to
        69.6 dB.
      - serious
-     - Not built yet: the drawn core gets its own configuration of kind
-       analog with DRC, LVS and extraction, and the three benches run on it.
-     - signoff/pending lists the layout, its configuration and its fault.
+     - The core is drawn (layout/sasexg_lna.py). Its configuration
+       signoff/sasexg_lna.toml of kind analog holds DRC, LVS and
+       extraction, and the layout key in signoff/sasexg.toml makes every
+       channel bench simulate the extracted core. The extracted input
+       nodes differ by 0.48 fF.
+     - signoff run of both configurations; case 22.
    * - 13
      - A pseudo-resistor well tied to its element's middle node floats on a
        teraohm node. Its substrate junction (about 1 fA at 27 C for a
@@ -126,8 +130,8 @@ The table lists the cases in the order they were found.
        at 70 C) exceeds the element's saturation current and drags the
        input node towards ground.
      - serious
-     - Every pseudo-resistor well is tied to VREF, a driven node, and its
-       substrate diode is in the schematic with drawn area and perimeter.
+     - Every pseudo-resistor well is tied to VREF, a driven node. Its
+       substrate diode loads only VREF and is not in the netlist.
      - ac bench V(input) - VREF; kit note, section 4.
    * - 14
      - The kit's cap_cmim has a 55 mOhm resistor in its plus lead. With the
@@ -152,9 +156,9 @@ The table lists the cases in the order they were found.
        figure taken from that point is wrong.
      - serious (simulation)
      - The signal-path benches take their operating point from the end of
-       a 10 ms transient with the supplies on from the start, through which
-       the restore holds both inputs at VREF; Design Failure Notes, note 4.3. The ac bench's print of
-       V(input) - VREF stays on Newton's point and is wrong at slow_cold.
+       a 25 ms transient through which both restore phases run; Design
+       Failure Notes, notes 4.3 and 6.8. The ac bench prints
+       V(input) - VREF at the end of that transient.
      - noise, thd, loop and ac rows at slow_cold.
    * - 17
      - The restore holds both OTA inputs and the LNA output at VREF. At the
@@ -162,17 +166,174 @@ The table lists the cases in the order they were found.
        152 mV from VREF (sigma 73 mV) on 30 mismatch samples, which the
        pseudo-resistors remove only with an 80 s time constant.
      - serious
-     - Still open. An auto-zeroing restore (negative input to the output)
-       oscillates, because the OTA is not stable in unity feedback with
-       24 pF; Design Failure Notes, note 5.7.
-     - Row restore_offset_mismatch (cmrr bench, 30 samples), on
-       signoff/pending with its figure.
+     - Two-phase restore (case 19); Design Failure Notes, notes 5.7 and
+       6.1.
+     - Rows restore_offset_mismatch and restore_out_offset_mismatch (cmrr
+       bench, 30 samples).
    * - 18
      - With the restore latch in the channel, Newton's method fails on some
        mismatch samples and the fallback transient leaves the LNA
        saturated, so CMRR reads -68.8 dB.
      - serious (simulation)
      - The cmrr bench takes each sample's operating point from the end of
-       a 10 ms transient with the supplies on from the start; Design Failure Notes,
-       note 5.6.
+       a 25 ms transient; Design Failure Notes, notes 5.6 and 6.8.
      - cmrr over 30 fixed-seed samples (worst 76.8 dB at tt, schematic).
+
+3. Restore, power-up and layout
+===============================
+
+The cases below were worked against the first transistor cut (its
+netlists, waveforms and a sign-off on a clean clone) and against the
+changed plan of the restore path, the power-up condition and the drawn
+core. Cases 26 to 33 came from a review of the changed plan at the worst
+corner, given only the specification and that plan. Figures are from
+``signoff sim`` or ``signoff run`` of the commit that adds this section,
+on the extracted core where a bench simulates the channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - A restore that clamps both OTA inputs and the output returns the
+       OTA offset times 101 at the release: up to 152 mV on 30 samples,
+       19 of them above 50 mV.
+     - serious
+     - Two phases. After the clamp phase, gp returns to VREF and gn to fb
+       through matched gigaohm elements, so the loop stores only the
+       offset.
+     - Rows restore_offset_mismatch (LNA output) and
+       restore_out_offset_mismatch (out), 30 samples.
+   * - 20
+     - Closing gn to the output with a switch makes the feedback factor 1;
+       the OTA crosses near 1 MHz against poles near 25 kHz and oscillates.
+     - serious
+     - The elements are about 0.9 GOhm, so above 1/(2 pi R Cf) the
+       feedback is still Cf and the loop crosses near 9 kHz.
+     - Row lna_restore_pm (loop_restore bench, restore held in its second
+       phase, loop broken at fb), every corner.
+   * - 21
+     - A timer that runs from the start of the supply ramp releases before
+       the OTAs are biased on ramps of 5 ms and more; the output ends at
+       the rail.
+     - serious
+     - A ready detector (replica of the LNA input stage on a vbp tail,
+       with hysteresis) holds the first phase until the reference runs
+       and the supply can bias the pair; two timers then set the phases.
+     - Rows ramp_lna_offset, ramp_tail, drop_lna_offset, drop_tail
+       (ramps of 1 us to 100 ms and a 100 us drop), ready_threshold,
+       ready_threshold_mismatch (30 samples at slow_cold),
+       ready_hysteresis.
+   * - 22
+     - Once the core is extracted its devices are renumbered, so the
+       startup row's LNA tail probe and the ac bench's margins and gate
+       current cannot be read.
+     - serious
+     - The startup bench reads the LNA core's supply current through an
+       ammeter in the bench; the ac margins use node voltages with the
+       saturation voltages of the schematic operating point; the gate
+       current is left to the kit deck hv_pmos_gate.
+     - startup and ac benches on the extracted core.
+   * - 23
+     - After about a minute of electrode reversal the inner nodes of the
+       stacks hold charge that rst does not reset, and it drains back onto
+       gn over tens of seconds.
+     - serious
+     - Measured by make overload (60 s reversal, rst, 100 s after); the
+       datasheet states the result.
+     - make overload at tt.
+   * - 24
+     - A release at a peak of 100 mVpp of mains common mode leaves common
+       mode stored on both inputs, which then swing up to about 85 mV from
+       VREF.
+     - minor
+     - The restore bench releases at a common-mode peak and prints the
+       input excursion (84 mV at tt). With 85 mV at the inputs the LNA's
+       top margin is about -2 mV at slow_cold; listed, not fixed.
+     - restore bench (input_cm_peak_mv); ac bench margins; signoff/pending.
+   * - 25
+     - Without rst a 300 mV electrode step keeps the output out of range
+       for a time set by the stack's zero-bias current: hours at tt, days
+       at slow_cold.
+     - minor
+     - The datasheet states the recovery and that rst is pulsed after an
+       out-of-range output.
+     - make recovery.
+   * - 26
+     - In the second phase with gp switched to VREF, mains common mode
+       reaches gn only, and the loop answers with R Cin dVcm/dt, about
+       0.47 V of output for 100 mVpp at 50 Hz.
+     - serious
+     - A matched element returns gp to VREF in the second phase.
+     - restore bench at a common-mode peak; Design Failure Notes,
+       note 6.2.
+   * - 27
+     - Four element units against a four-unit replica give 0.33 to
+       0.40 GOhm, which puts the phase-2 zero near the crossover.
+     - serious
+     - Replica of twelve units, element one device of four units'
+       length: 0.84 to 0.91 GOhm.
+     - kit/settling_element.sp; row lna_restore_pm.
+   * - 28
+     - Timer leakage at fast_hot rivals a charging current of 0.3 nA and
+       can stretch or stall the settling phase.
+     - serious
+     - Both timers charge at about 1.2 nA, and the clear devices are
+       thick-oxide.
+     - Rows restore_settle_phase (3 ms to 20 ms, every corner) and
+       restore_settle_phase_mismatch (30 samples).
+   * - 29
+     - The input pair's top margin at slow_cold does not hold 85 mV of
+       stored common mode.
+     - serious
+     - Partly: the restore stores at most the measured excursion
+       (case 24); the margin is printed and the shortfall listed.
+     - ac bench margin_lna_top_mv; signoff/pending.
+   * - 30
+     - The ready threshold spreads with process and temperature (about
+       0.76 V to 0.97 V), so on a 100 ms ramp the release comes well
+       below the final supply, and any offset drift with the supply comes
+       back times 101.
+     - minor
+     - Accepted; the threshold is held below 1.08 V and the output is
+       checked 20 ms after every ramp.
+     - Rows ramp_lna_offset at 100 ms; ready_threshold.
+   * - 31
+     - With both inputs clamped, the offset drives the second stage hard
+       and the output clamp draws tens of microamperes from VREF.
+     - minor
+     - xm8 switches the second stage off during hold, so the clamp sinks
+       only the 2 uA of xm7.
+     - restore bench; supply bench.
+   * - 32
+     - The restore block's ready detector draws more than its budget of
+       0.5 uA.
+     - minor
+     - The detector runs on quarter units; the channel's current is
+       measured as a whole.
+     - Row supply_current.
+   * - 33
+     - The restore benches at 1 us steps could take tens of minutes of
+       CPU a corner.
+     - minor
+     - Long transients take large steps once settled; CI time is
+       measured and given in the README.
+     - CI run on a clean clone.
+   * - 34
+     - Releasing the second stage at the end of the first phase couples
+       about 5 mV of common mode onto both inputs through the pair's
+       overlap and the neutralisation capacitors.
+     - minor
+     - Accepted; it adds to the common mode of case 24.
+     - ac bench V(input) - VREF.
+   * - 35
+     - The transient operating point from a step on the supplies fails on
+       some mismatch samples in ngspice.
+     - serious (simulation)
+     - 1 us ramp on the supplies and 1 us steps in every channel deck.
+     - cmrr over 30 samples; Design Failure Notes, note 6.8.

@@ -225,8 +225,10 @@ A well tied to its element's middle node floats on a teraohm node. Its
 substrate junction, about 1 fA at 27 C for a 50 um^2 well with the kit's
 deep-NWell diode figures, is larger than the element's saturation current
 and drags the input towards ground. Every pseudo-resistor well is tied to
-VREF, and the well's substrate diode is in the schematic with its drawn
-area and perimeter.
+VREF. The well's substrate diode was first in the schematic with its drawn
+area and perimeter; it loads only VREF and vss, and a diode of its own
+model cannot be matched by the layout extraction, so it was taken out of
+the netlist when the core was drawn.
 
 5.3 Restore switches on the substrate
 -------------------------------------
@@ -279,7 +281,7 @@ path existed.
 5.7 The restore leaves the OTA offset times 101 at the output
 -------------------------------------------------------------
 
-Still open. While restore is high, both OTA inputs and the LNA output are
+Fixed by attempt 2 (note 6.1). While restore is high, both OTA inputs and the LNA output are
 held at VREF. At the release the OTA drives its inputs apart by its own
 offset, and with the input charge fixed the output moves by that offset
 times (Cin + Cf) / Cf, 101. On the 30 mismatch samples of the cmrr bench,
@@ -293,4 +295,113 @@ on Cin. The OTA, compensated for a feedback factor of 1/101, then drives
 (``signoff sim`` restore at tt, schematic); the output ends at the rail.
 An auto-zeroing restore needs the OTA stable in unity feedback with that
 load during the restore, for example a larger compensation capacitor
-switched in with it. The row stays on the pending list.
+switched in with it.
+Attempt 2: the two-phase restore of note 6.1, which meets the row.
+
+6. Restore and power-up
+=======================
+
+6.1 Two-phase restore
+---------------------
+
+The restore now has two phases. In the first (hold, about 1 ms) both OTA
+inputs and the LNA output are switched to VREF and the OTA's second stage
+is off. In the second (about 8 ms at tt) two matched settling elements of
+about 0.9 GOhm return gp to VREF and gn to fb, so the loop settles to the
+OTA offset alone. A ready detector holds the first phase until the
+reference runs and the supply leaves a replica of the LNA input stage
+saturated. The worst LNA output of the 30 samples of the cmrr bench came
+down from 151.8 mV to the figure in the datasheet.
+
+6.2 Common mode through an unbalanced settling phase
+----------------------------------------------------
+
+The first cut of the second phase kept gp switched to VREF and returned
+only gn through the element. Mains common mode then reaches gn through Cin
+but not gp, and the loop answers with an output of R Cin dVcm/dt, about
+0.47 V for 100 mVpp at 50 Hz with 1.5 GOhm. In the first run at tt the
+LNA output moved from 0.365 V to 0.319 V within 50 us of the phase's start
+as the common mode rose (restore bench, schematic). A matched element now
+returns gp to VREF, so both inputs see the common mode alike.
+
+6.3 Output left at the rail through the first phase
+---------------------------------------------------
+
+With the output clamp removed from the first phase, the offset drove the
+LNA output to the rail while both inputs were held, and Cf charged to the
+full swing. The element passes at most about 30 pA once its Vds exceeds a
+few UT, so the output came back at about 90 V/s and was still at 0.53 V
+when the second phase ended on one sample (cmrr bench, tt, sample 16,
+schematic: 157.8 mV from VREF). The output clamp xso is back, and xm8
+switches the OTA's second stage off during hold, so the clamp sinks only
+the 2 uA of xm7 instead of the tens of microamperes that the second stage
+would draw from VREF.
+
+6.4 Settling element four times below its value
+-----------------------------------------------
+
+The first element bias used a replica of four units against four units in
+series, which runs the element at a sixteenth of the replica's density.
+The replica then ran at four times the intended density, and the element
+came to about 0.36 GOhm instead of 1.5 GOhm, which moves the settling
+phase's feedback zero to about 2.5 kHz, close to the crossover. The replica
+is twelve units and the element one device of four units' length (1/48),
+0.84 GOhm to 0.91 GOhm at tt, slow_cold and fast_hot with 1.2 nA in the
+replica (``make kit``, kit/settling_element.sp).
+
+6.5 Ready threshold below the LNA's need
+----------------------------------------
+
+With the replica's gate on VREF the rising threshold was 0.80 V at tt and
+0.90 V at slow_cold (threshold bench, schematic), well below the supply at
+which the LNA input pair keeps its tail saturated with common mode on the
+inputs. The replica gate now sits about 80 mV above VREF (a quarter unit
+into 320 kOhm of rppd), and the rising threshold is 0.88 V at tt, 0.97 V
+at slow_cold and 0.76 V at fast_hot.
+
+6.6 Spurious restart at the end of the settling phase
+-----------------------------------------------------
+
+In the restore bench at tt with 2 us steps, the phase-1 timer node was
+emptied within one step at the moment the phase-2 timer tripped, and the
+restore started again, while clear read low at both neighbouring points.
+The ready detector's sense node had only device capacitance, so a short
+dip of vbp reached clear at once. sense now carries 1 pF, so a dip must
+last about 10 us before it restarts the restore, and the restart no longer
+occurs.
+
+6.7 Settling element with floating inner nodes
+----------------------------------------------
+
+The first element was four series units. Once released, its three inner
+nodes float on femtofarads between devices that conduct 1e-20 S, and
+transients through the release failed with timestep too small on some
+mismatch samples; a 1 fF capacitor on each inner node removed the
+failure in a rerun of one sample. The element is one long device now.
+
+6.8 Transient operating point fails on some samples
+---------------------------------------------------
+
+With the supplies stepped on at its start and 10 us steps, the 25 ms
+optran transient failed on 7 of the 30 cmrr samples at tt (timestep too
+small, node voltages NaN). The failures moved from sample to sample with
+any small change to the circuit or the options, and options on tolerances
+(reltol, abstol, gmin, rshunt, pivrel, maxord) each left some samples
+failing. A 1 us ramp on the supplies together with steps held to 1 us
+passed all 30 samples (schematic); either alone did not. Every channel
+deck uses ``optran 0 0 0 1u 25m 1u`` now.
+
+6.9 Long transients at the restore edges
+----------------------------------------
+
+The restore bench failed with timestep too small at the rst edge or at a
+release on some corners and ramps. The long transients (restore, ramps,
+overload, recovery) run with reltol=1e-4 and abstol=1e-13, with which the
+three corners pass.
+
+6.10 Supply ramp breakpoints out of order
+-----------------------------------------
+
+The ramps bench first placed the supply drop at a fixed 30 ms, so with a
+100 ms ramp the PWL times went backwards and the run failed. The drop now
+starts 30 ms after the end of the ramp.
