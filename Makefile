@@ -7,7 +7,7 @@ CORNER  ?= tt
 BENCH   ?= channel
 PYTHON  ?= python3
 
-.PHONY: all generate test sim signoff check pending kit powerup crossings plots clean
+.PHONY: all generate test sim signoff check pending kit powerup crossings overload recovery plots clean
 
 all: generate
 
@@ -48,6 +48,7 @@ pending:
 
 # kit measurements, outside CI
 KIT_RUNS := pseudores_element:tt pseudores_element:slow_cold pseudores_element:fast_hot \
+            pseudores_stack:slow_cold \
             pseudores_stack:tt pseudores_stack:fast_hot rppd_noise:tt \
             hv_pmos_flicker:tt hv_pmos_flicker:slow_cold hv_pmos_flicker:fast_hot \
             hv_pmos_gate:tt hv_pmos_gate:fast_hot input_abstol:tt \
@@ -70,10 +71,21 @@ crossings: generate layout
 	  signoff sim signoff/extra/sasexg_extra.toml $$bench --corner $$corner | grep "^$$bench" || exit 1; \
 	done; done
 
+# a minute of electrode reversal cleared by rst, at tt, outside CI
+overload: generate layout
+	signoff sim signoff/extra/sasexg_extra.toml overload --corner tt
+
+# recovery from a 300 mV electrode step without rst, outside CI
+recovery: generate layout
+	@for corner in fast_hot tt slow_cold; do \
+	  signoff sim signoff/extra/sasexg_extra.toml recovery --corner $$corner | grep "^recovery" || exit 1; \
+	done
+
 # datasheet curves from the last sign-off run, outside CI (needs matplotlib)
 SOURCE ?= schematic, signoff run of commit $(shell git rev-parse --short HEAD)
-plots:
+plots: layout
 	$(PYTHON) tools/plot_datasheet.py build/signoff/sasexg/spec doc/plots --source "$(SOURCE)"
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/draw_layout.py
 
 # layout rules of the drawn LNA
 .PHONY: rules

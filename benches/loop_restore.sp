@@ -46,7 +46,9 @@ let magnitude = db(loopgain)
 let phase = 180 / pi * cph(loopgain)
 meas ac lna_restore_ugf_hz when magnitude=0 fall=last
 meas ac lna_restore_phase find phase at=$&lna_restore_ugf_hz
-let lna_restore_pm_deg = 180 + lna_restore_phase
+* The continuous phase from 10 Hz may have gained a whole turn below the
+* crossing, so the margin is folded into -180 to 180 degrees.
+let lna_restore_pm_deg = 180 + lna_restore_phase - 360 * floor((360 + lna_restore_phase) / 360)
 echo "lna_restore_pm_deg = $&lna_restore_pm_deg"
 .endc
 .end

@@ -7,6 +7,7 @@ sasexg overload bench
 .include ../cells/sasexg_channel.spice
 
 .param hold_s = 60
+.csparam overload_s = {hold_s}
 .param rst_s   = {20m + hold_s}
 .csparam rst_at  = {rst_s}
 .csparam vref_v  = {vref}
@@ -21,6 +22,14 @@ rsp   sp    inp {rsource}
 rsn   sn    inn {rsource}
 vrst  rst   0  pwl(0 0 {rst_s} 0 {rst_s + 1u} {vdd} {rst_s + 11u} {vdd} {rst_s + 12u} 0)
 
+* Step control: pulses that drive nothing but a resistor put breakpoints every
+* 5 us through both restores, where the timers trip, so the long steps of the
+* overload cannot jump across a trip.
+vtick1 tick1 0 pulse(0 1 0 1u 1u 4u 10u 2500)
+vtick2 tick2 0 pulse(0 1 {rst_s} 1u 1u 4u 10u 2500)
+rtick1 tick1 0 1meg
+rtick2 tick2 0 1meg
+
 xdut  vdd 0 inp inn vref out rst sasexg_channel
 cl    out   0  {cload}
 
@@ -31,7 +40,8 @@ set num_threads=1
 save v(xdut.release) v(xdut.lna_out) v(out) v(xdut.xlna.gn) v(xdut.xlna.xrn_m1) v(xdut.xlna.xrn_n2)
 * one stack time constant at tt (R Cf near 80 s) after the rst release
 let stop = rst_at + 100
-tran 10u $&stop 0 10m
+echo "overload_s = $&overload_s"
+tran 10u $&stop 0 100m
 write overload.raw v(xdut.release) v(xdut.lna_out) v(out) v(xdut.xlna.gn)
 
 meas tran release_s when v(xdut.release)=0.6 rise=last

@@ -5,8 +5,8 @@ sasexg threshold bench
 *******************************************************************************
 .include sasexg_params.spice
 
-* up to the corner's vdd in 4 ms, hold, then down to 0.7 V in 4 ms
-vdd   vdd   0  pwl(0 0 4m {vdd} 5m {vdd} 9m 0.7)
+* up to the corner's vdd in 4 ms, hold, then down to 0.5 V in 4 ms
+vdd   vdd   0  pwl(0 0 4m {vdd} 5m {vdd} 9m 0.5)
 vref  vref  0  {vref}
 
 xbias vdd 0 vbp sasexg_bias

@@ -9,14 +9,17 @@ sasexg is a single-channel front end for ECG and EMG electrodes on IHP
 SG13G2, running from the 1.2 V core supply. A capacitively coupled LNA
 with 40 dB of gain (Cin = 100 Cf) takes the two electrodes, a constant-gm
 reference biases every block from one PMOS gate line (vbp), and a
-unity-gain buffer drives a 5 pF ADC sampling capacitor. A power-on timer,
-which can be restarted from the rst pin, holds the LNA at VREF while the
-supply comes up and after an electrode disturbance.
+unity-gain buffer drives a 5 pF ADC sampling capacitor. A two-phase
+restore, started at power-up and by the rst pin, first clamps the LNA at
+VREF and then lets its loop settle to the OTA offset alone, so the output
+starts within a few millivolts of VREF. The channel has no digital logic.
 
-The figures in this document come from schematic simulations of the
-first transistor cut. Nothing is drawn yet, so no figure comes from an
-extracted layout, and the rows that the specification holds on the
-extracted core are judged on the schematic until then.
+The LNA core (OTA, capacitor array, pseudo-resistors and restore devices)
+is drawn, and every channel figure below comes from simulations of its
+extracted layout (capacitance only) with the reference, the restore block
+and the driver as schematics. Figures are from ``signoff run
+signoff/sasexg.toml`` of commit COMMIT unless stated. The behavioural
+model is not built yet.
 
 2. Pins
 =======
@@ -38,10 +41,10 @@ The table lists the pins of the top cell, sasexg_channel.
      - Ground and substrate
    * - inp
      - analog in
-     - Positive electrode, AC coupled through 24 pF
+     - Positive electrode, AC coupled through 20 pF
    * - inn
      - analog in
-     - Negative electrode, AC coupled through 24 pF
+     - Negative electrode, AC coupled through 20 pF
    * - vref
      - analog in
      - Reference of the LNA inputs and output, 0.37 V, supplied by the system
@@ -79,6 +82,9 @@ The channel is specified and simulated under these conditions.
    * - Differential electrode offset, DC
      - up to 300
      - mV
+   * - Mains common mode at the electrodes
+     - up to 100
+     - mVpp
    * - Load on out
      - 5
      - pF
@@ -89,9 +95,9 @@ The corners are tt (tt models, 1.2 V, 27 C), slow_cold (ss, wcs passives,
 4. Electrical characteristics
 =============================
 
-The table gives the figures at the three corners from the schematic,
-``signoff run signoff/sasexg.toml`` of commit a04b2e9. CMRR and the
-restore offset over mismatch are the worst of 30 fixed-seed samples at tt.
+The table gives the figures at the three corners, on the extracted LNA
+core. CMRR and the mismatch rows are the worst of 30 fixed-seed samples at
+tt.
 
 .. list-table::
    :header-rows: 1
@@ -104,87 +110,169 @@ restore offset over mismatch are the worst of 30 fixed-seed samples at tt.
      - Limit
      - Unit
    * - Midband gain at 100 Hz
-     - 39.84
-     - 39.90
-     - 39.75
+     - 39.99
+     - 40.02
+     - 39.93
      - 39.5 to 40.5
      - dB
    * - Lower -3 dB edge
-     - 0.0026
-     - 0.00017
-     - 0.071
+     - 0.00099
+     - 0.00078
+     - 0.048
      - at most 1
      - Hz
    * - Upper -3 dB edge
-     - 9915
-     - 7978
-     - 12203
+     - 9932
+     - 7941
+     - 12319
      - at least 1000
      - Hz
    * - Input noise, 1 Hz to 1 kHz
-     - 2.25
-     - 2.18
-     - 2.84
+     - 2.30
+     - 2.23
+     - 2.88
      - at most 5
      - uVrms
    * - CMRR at 50 Hz, worst of 30 samples
-     - 76.8
+     - 76.6
      -
      -
      - at least 70
      - dB
    * - THD, 2.5 mVpp at 100 Hz
-     - 0.054
-     - 0.033
-     - 0.116
+     - 0.014
+     - 0.019
+     - 0.39
+     - at most 1
+     - %
+   * - THD, worst of 30 samples
+     - 0.017
+     -
+     -
      - at most 1
      - %
    * - Supply current
-     - 18.9
+     - 19.6
      -
      -
      - at most 30
      - uA
    * - Driver phase margin, 5 pF
-     - 77.1
-     - 80.7
-     - 72.4
+     - 76.7
+     - 80.2
+     - 72.2
      - at least 55
      - deg
    * - LNA loop phase margin
-     - 84.5
-     - 85.2
+     - 82.8
      - 83.8
+     - 81.6
      - at least 55
      - deg
    * - Bias start-up after a 1 us ramp
-     - 2.06
-     - 3.03
-     - 1.03
+     - 6.6
+     - 9.0
+     - 5.0
      - at most 100
      - us
    * - Channel gain in transient, tone under offset and 50 Hz common mode
-     - 39.84
-     - 39.90
-     - 39.75
+     - 39.99
+     - 40.02
+     - 39.97
+     - 39.5 to 40.5
+     - dB
+   * - Channel gain in transient, worst of 30 samples
+     - 39.98
+     -
+     -
      - 39.5 to 40.5
      - dB
 
 The stretch rows are met for noise (at most 3 uVrms) and missed for CMRR
-(at least 90 dB, 22 of 30 samples below). The model's agreement with the
-transistors is not measured, because the model is not built yet.
+(at least 90 dB, every sample below, best 87.6 dB). The model's agreement
+with the transistors is not measured, because the model is not built
+yet. The phase margins at fast_hot come from ``signoff sim`` of the loop
+bench at fast_hot with the operating-point step of this commit; the
+sign-off run named above lost that run to the simulator (Design Failure
+Notes, note 6.8).
+
+The ac bench prints the headroom margins at the end of its operating
+point. The table gives them with 85 mV of common mode on the LNA inputs
+and the full output swing of plus or minus 150 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 8
+
+   * - Margin
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - LNA input pair, top (tail saturated)
+     - 205
+     - 0.6
+     - 432
+     - mV
+   * - LNA input pair, bottom
+     - 352
+     - 432
+     - 241
+     - mV
+   * - LNA output, low end
+     - 41
+     - 59
+     - 3.3
+     - mV
+   * - LNA output, high end
+     - 559
+     - 451
+     - 667
+     - mV
+   * - Driver input, top
+     - 228
+     - 59
+     - 412
+     - mV
+   * - Driver input, bottom
+     - 115
+     - 138
+     - 67
+     - mV
+
+The top margin of the LNA pair is thin at slow_cold. The common mode
+that a release at a mains peak actually leaves on the inputs is 61 mV to
+70 mV (restore bench), below the 85 mV of the table.
 
 5. Restore and power-up
 =======================
 
-From power-up until the timer releases, and again for a full timer period
-after a pulse on rst, three switches hold both OTA inputs at VREF and the
-LNA output at VREF. The timer charges 5 pF from 1/1000 of the unit bias
-current, and a latch keeps it released. The input switches are
-sg13_hv_nmos in an isolated p-well tied to VREF, so their junctions add no
-leakage to the input nodes. The table gives the restore figures from the
-schematic, ``signoff run`` of commit a04b2e9 (restore bench, supply ramp of
-1 us unless stated).
+5.1 Operation
+-------------
+
+The restore has two phases. In the first (hold, about 1 ms) switches hold
+both OTA inputs and the LNA output at VREF, and the OTA's second stage is
+off, so the output clamp sinks only the 2 uA of its current source. In
+the second (about 8 ms at tt) two matched settling elements of about
+0.9 GOhm, thick-oxide NMOS biased from a replica of 1.2 nA, return the
+positive input to VREF and the negative input to fb. The loop then
+settles to the OTA offset alone with a time constant R Cf, and mains
+common mode reaches both inputs alike. At the release the elements are
+turned off with their gates at ground. Every thick-oxide NMOS on the input
+nodes sits in one isolated p-well tied to VREF, so their junctions add no
+leakage.
+
+The first phase starts only when a ready detector finds that the
+reference runs and that the supply leaves a replica of the LNA input
+stage (a vbp tail into a thick-oxide PMOS whose gate is 80 mV above
+VREF) saturated. A supply drop below the falling threshold, or a pulse on
+rst, starts the restore again from its first phase.
+
+5.2 Figures
+-----------
+
+The table gives the restore figures (restore bench, supply ramp of 1 us
+unless stated; timing, threshold and ramps benches; LNA core extracted).
 
 .. list-table::
    :header-rows: 1
@@ -197,54 +285,125 @@ schematic, ``signoff run`` of commit a04b2e9 (restore bench, supply ramp of
      - Limit
      - Unit
    * - Release after the end of a 1 us ramp
-     - 2589
-     - 3033
-     - 2094
+     - 9144
+     - 10702
+     - 7393
      - at least 200
      - us
    * - Release after the end of a 1 ms ramp
-     - 1937
-     - 2475
-     - 1378
+     - 8866
+     - 10587
+     - 6968
      - at least 200
      - us
-   * - LNA output from VREF, 1 ms after release
-     - 1.67
-     - 0.83
-     - 13.5
+   * - Release after a 1 us ramp, worst of 30 samples (restore block)
+     - 8502
+     -
+     -
+     - at least 200
+     - us
+   * - Settling phase
+     - 8.10
+     - 9.48
+     - 6.55
+     - 3 to 20
+     - ms
+   * - LNA output from VREF, 1 ms after release at a mains peak
+     - 0.30
+     - 0.40
+     - 3.03
      - at most 50
      - mV
-   * - Same, after an electrode reversal and rst
-     - 1.67
-     - 0.83
-     - 13.9
+   * - Driver output from VREF, same
+     - 0.25
+     - 0.39
+     - 2.92
      - at most 50
      - mV
-   * - Driver tail current, 1 ms after release
-     - 1.98
-     - 1.59
-     - 2.58
-     - at least 1
-     - uA
-   * - LNA output from VREF, 10 ms after the supplies come on, worst of 30 samples
-     - 151.8
+   * - LNA output from VREF after a reversal and rst
+     - 0.07
+     - 0.36
+     - 0.62
+     - at most 50
+     - mV
+   * - LNA output from VREF after power-up, worst of 30 samples
+     - 0.98
      -
      -
      - at most 50
      - mV
+   * - Driver output from VREF after power-up, worst of 30 samples
+     - 3.18
+     -
+     -
+     - at most 50
+     - mV
+   * - Input common mode after a release at a mains peak
+     - 70
+     - 61
+     - 70
+     -
+     - mV
+   * - LNA output from VREF 20 ms after ramps of 1 us to 100 ms, worst
+     - 1.58
+     - 0.49
+     - 23.8
+     - at most 50
+     - mV
+   * - LNA output from VREF 20 ms after a 100 us drop to zero
+     - 0.04
+     - 0.42
+     - 8.40
+     - at most 50
+     - mV
+   * - Ready threshold, rising
+     - 0.88
+     - 0.97
+     - 0.76
+     - at most 1.08
+     - V
+   * - Ready threshold, rising, worst of 30 samples at slow_cold
+     -
+     - 0.986
+     -
+     - at most 1.08
+     - V
+   * - Ready hysteresis
+     - 47
+     - 43
+     - 54
+     - at least 20
+     - mV
+   * - LNA loop phase margin in the settling phase
+     - 77.4
+     - 78.7
+     - 80.8
+     - at least 55
+     - deg
 
-The last row is missed. At the release the OTA offset comes back at the
-output times (Cin + Cf) / Cf, 101, and the pseudo-resistors remove it only
-with a time constant of about 80 s (Design Failure Notes, note 5.7).
+On a 100 ms ramp the ready threshold is crossed well before the ramp
+ends, at about 0.81 V at fast_hot, and the release comes before the
+supply is up. The OTA offset that the restore stored then moves with the
+supply, times 101 at the output, which is why the 100 ms ramp gives the
+largest output error at fast_hot.
 
-A power-up from zero supply at tt over 2 s (``make powerup``, schematic,
-run of commit 628e728) leaves the LNA output more than 10 mV from VREF
-only during the first 1.8 us. The restore releases at 2.82 ms, and the
-output sits 1.6 mV below VREF at 20 ms and 3.5 mV above it at 2 s.
+5.3 Overload and rst
+--------------------
 
-Supply ramps much longer than 1 ms can release the timer before the ramp
-ends, because no supply detector is present. Quick power cycles and the
-timer's mismatch are not simulated.
+After an overload the inner nodes of the pseudo-resistor stacks hold
+charge that rst does not reset, and it drains back onto the inputs over
+tens of seconds. With the electrodes reversed for 60 s at tt, a pulse on
+rst brings the LNA output to 0.30 mV from VREF, but over the next 100 s
+the output drifts to 136 mV from VREF (``make overload``, extracted core,
+tt). OVERLOAD_SHORT
+
+Without rst, a 300 mV step on one electrode keeps the output out of range
+until the stack has moved the step's charge, which near zero bias takes
+about R0 Cin. RECOVERY
+
+Application note: pulse rst after every out-of-range output, for example
+after an electrode is connected or reversed, and after a defibrillation
+or motion overload.
 
 6. OTA sizing
 =============

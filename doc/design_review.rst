@@ -244,18 +244,22 @@ on the extracted core where a bench simulates the channel.
        stacks hold charge that rst does not reset, and it drains back onto
        gn over tens of seconds.
      - serious
-     - Measured by make overload (60 s reversal, rst, 100 s after); the
-       datasheet states the result.
-     - make overload at tt.
+     - Measured by make overload (reversal, rst, then 100 s): after 60 s
+       of reversal the output drifts 136 mV from VREF after the rst
+       release. The stacks' inner nodes are not reset; the datasheet
+       states the longest overload that rst clears. Listed.
+     - make overload at tt (extracted); signoff/pending.
    * - 24
      - A release at a peak of 100 mVpp of mains common mode leaves common
        mode stored on both inputs, which then swing up to about 85 mV from
        VREF.
      - minor
      - The restore bench releases at a common-mode peak and prints the
-       input excursion (84 mV at tt). With 85 mV at the inputs the LNA's
-       top margin is about -2 mV at slow_cold; listed, not fixed.
-     - restore bench (input_cm_peak_mv); ac bench margins; signoff/pending.
+       input excursion: 61 mV to 70 mV over the three corners. With the
+       budgeted 85 mV the LNA's top margin is 0.6 mV at slow_cold, after
+       the soft release edges cut the charge the release leaves on the
+       inputs from about 5 mV to 2.2 mV.
+     - restore bench (input_cm_peak_mv); ac bench margins.
    * - 25
      - Without rst a 300 mV electrode step keeps the output out of range
        for a time set by the stack's zero-bias current: hours at tt, days
@@ -291,9 +295,9 @@ on the extracted core where a bench simulates the channel.
      - The input pair's top margin at slow_cold does not hold 85 mV of
        stored common mode.
      - serious
-     - Partly: the restore stores at most the measured excursion
-       (case 24); the margin is printed and the shortfall listed.
-     - ac bench margin_lna_top_mv; signoff/pending.
+     - The measured excursion stays below 85 mV (case 24), and the margin
+       with 85 mV is 0.6 mV at slow_cold, thin but positive.
+     - ac bench margin_lna_top_mv.
    * - 30
      - The ready threshold spreads with process and temperature (about
        0.76 V to 0.97 V), so on a 100 ms ramp the release comes well
@@ -329,11 +333,13 @@ on the extracted core where a bench simulates the channel.
        about 5 mV of common mode onto both inputs through the pair's
        overlap and the neutralisation capacitors.
      - minor
-     - Accepted; it adds to the common mode of case 24.
+     - Hold and release switch in about a microsecond (long output
+       drivers); 2.2 mV to 3.2 mV remain on the extracted core.
      - ac bench V(input) - VREF.
    * - 35
      - The transient operating point from a step on the supplies fails on
        some mismatch samples in ngspice.
      - serious (simulation)
-     - 1 us ramp on the supplies and 1 us steps in every channel deck.
+     - Soft restore edges, tight tolerances, a 1 us supply ramp and a
+       step size chosen per deck.
      - cmrr over 30 samples; Design Failure Notes, note 6.8.

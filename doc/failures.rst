@@ -384,12 +384,22 @@ failure in a rerun of one sample. The element is one long device now.
 
 With the supplies stepped on at its start and 10 us steps, the 25 ms
 optran transient failed on 7 of the 30 cmrr samples at tt (timestep too
-small, node voltages NaN). The failures moved from sample to sample with
-any small change to the circuit or the options, and options on tolerances
-(reltol, abstol, gmin, rshunt, pivrel, maxord) each left some samples
-failing. A 1 us ramp on the supplies together with steps held to 1 us
-passed all 30 samples (schematic); either alone did not. Every channel
-deck uses ``optran 0 0 0 1u 25m 1u`` now.
+small, every node voltage NaN). The failures moved from sample to sample
+with any small change to the circuit or the options. Options on
+tolerances alone (reltol, abstol, gmin, rshunt, pivrel, maxord, trap
+integration), the kit's rppd replaced by ideal resistors, and the
+settling elements disconnected each still left some samples failing. On
+the extracted core, 1 us steps with a 1 us supply ramp still failed one
+sample in eleven and took about 8 minutes a sample.
+What passes all 30 samples on the extracted core (worst CMRR 76.6 dB,
+about a minute a sample): the hold and release drivers of sasexg_restore
+made long (l=2u) so both lines switch in about a microsecond, 20 fF of wire
+load on the comparator outputs run1 and run2, reltol=1e-4 and abstol=1e-13,
+a 1 us supply ramp and 10 us steps. The loop bench still failed at
+fast_hot with 10 us steps and passed with 2, 5 and 20 us; it uses 20 us.
+The step size of each deck was chosen so that its runs complete, which
+these fixed seeds and corners make repeatable, but a change to the circuit
+can move a failure to another run.
 
 6.9 Long transients at the restore edges
 ----------------------------------------

@@ -8,7 +8,7 @@ sasexg kit check: zero-bias resistance of the pseudo-resistor stack
 .options abstol=1e-18
 
 vr    r   0  0.37
-xs    a   r  r  0  sasexg_pseudores
+xs    a   r  r     sasexg_pseudores
 va    a   r  dc 0 ac 1
 
 .control
@@ -19,5 +19,15 @@ echo "stack_r0_tohm = $&stack_r0_tohm"
 op
 let stack_offset_fa = -i(va) * 1e15
 echo "stack_offset_fa = $&stack_offset_fa"
+
+* current with the loop open and the output at a rail
+alter va dc = 0.4
+op
+let stack_400mv_fa = -i(va) * 1e15
+echo "stack_400mv_fa = $&stack_400mv_fa"
+alter va dc = -0.3
+op
+let stack_minus_300mv_fa = i(va) * 1e15
+echo "stack_minus_300mv_fa = $&stack_minus_300mv_fa"
 .endc
 .end

@@ -70,7 +70,8 @@ def restore_plot(run, folder, source):
     time = np.real(raw.vector(plots, "time")) * 1e3
     plot, axes = figure()
     axes.plot(time, np.real(raw.vector(plots, "v(vdd)")), label="vdd", linewidth=0.8)
-    axes.plot(time, np.real(raw.vector(plots, "v(xdut.restore)")), label="restore", linewidth=0.8)
+    axes.plot(time, np.real(raw.vector(plots, "v(xdut.hold)")), label="hold", linewidth=0.8)
+    axes.plot(time, np.real(raw.vector(plots, "v(xdut.release)")), label="release", linewidth=0.8)
     axes.plot(time, np.real(raw.vector(plots, "v(xdut.lna_out)")), label="LNA output", linewidth=0.8)
     axes.plot(time, np.real(raw.vector(plots, "v(out)")), label="driver output", linewidth=0.8, linestyle="--")
     axes.set_xlabel("Time (ms)")

@@ -4,10 +4,14 @@ sasexg is a single-channel biopotential front end for ECG and EMG patch
 chips on IHP SG13G2, running from the 1.2 V core supply. A capacitively
 coupled LNA with 40 dB of gain takes the two electrodes, a constant-gm
 beta multiplier biases every block, and a unity-gain buffer drives a 5 pF
-ADC sampling capacitor. A power-on timer, restarted by the rst pin, holds
-the LNA at VREF while the supply comes up. The channel is a first
-transistor cut: every block is hand-written SPICE, nothing is drawn yet,
-and the behavioural model is not built yet.
+ADC sampling capacitor. A two-phase restore, started at power-up once the
+supply can bias the LNA and again by the rst pin, first clamps the LNA at
+VREF and then lets its loop settle to the OTA offset through gigaohm
+elements. Every block is hand-written SPICE. The LNA core (OTA, capacitor
+array, pseudo-resistors and restore devices) is drawn by a klayout.db
+script, and every channel bench simulates its extraction. The channel has
+no digital logic: rst drives a transistor-level restore block. The
+behavioural model is not built yet.
 
 ## Block diagram
 
@@ -25,42 +29,44 @@ and the behavioural model is not built yet.
                               | pseudo-res.  |   +----------+
                       vref -->| to VREF      |
                               +------^-------+
-                                     | restore (switches gp, gn, lna_out to VREF)
+                                     | hold: gp, gn, lna_out to VREF
+                                     | release: settling elements off
                               +------+-------+
-                      rst --->| power-on     |
-                              | timer        |
+                      rst --->| ready detect |
+                              | two timers   |
                               +--------------+
 ```
 
 ## Results
 
-The table gives each row's figure at the typical corner (tt, 1.2 V,
-27 C) from the schematic, `signoff run signoff/sasexg.toml` of commit
-a04b2e9. The figures at every corner are in the datasheet,
-doc/datasheet.rst.
+The table gives each locked row's worst figure over the three corners
+(tt, slow_cold, fast_hot), from `signoff run signoff/sasexg.toml` of
+commit COMMIT. Channel figures come from the extracted LNA core
+(capacitance only) with the reference, restore block and driver as
+schematics. The figures at every corner, and the project's own rows on
+the restore and power-up, are in the datasheet, doc/datasheet.rst.
 
-| Row | tt | Limit | Unit | Status |
-|---|---|---|---|---|
-| Midband gain at 100 Hz | 39.84 | 39.5 to 40.5 | dB | met |
-| Lower -3 dB edge | 0.0026 | at most 1 | Hz | met |
-| Upper -3 dB edge | 9915 | at least 1000 | Hz | met |
-| Input noise, 1 Hz to 1 kHz | 2.25 | at most 5 | uVrms | met |
-| CMRR at 50 Hz, worst of 30 mismatch samples | 76.8 | at least 70 | dB | met |
-| THD, 2.5 mVpp at 100 Hz | 0.054 | at most 1 | % | met |
-| Supply current | 18.9 | at most 30 | uA | met |
-| Driver phase margin into 5 pF | 77.1 | at least 55 | deg | met |
-| LNA loop phase margin | 84.5 | at least 55 | deg | met |
-| Bias start-up after a 1 us ramp | 2.06 | at most 100 | us | met |
-| Whole channel in transient (function_tt) | 39.84 | 39.5 to 40.5 | dB | met |
-| Model gain against the transistors | | at most 0.3 | dB | model not built |
-| Restore released after a 1 us ramp | 2589 | at least 200 | us | met |
-| LNA output from VREF, 1 ms after release | 1.67 | at most 50 | mV | met |
-| LNA output from VREF 10 ms after the supplies come on, worst of 30 samples | 151.8 | at most 50 | mV | missed |
+| Row | Worst | Where | Limit | Unit | Status |
+|---|---|---|---|---|---|
+| Midband gain at 100 Hz | 39.93 | fast_hot | 39.5 to 40.5 | dB | met, extracted |
+| Lower -3 dB edge | 0.048 | fast_hot | at most 1 | Hz | met, extracted |
+| Upper -3 dB edge | 7941 | slow_cold | at least 1000 | Hz | met, extracted |
+| Input noise, 1 Hz to 1 kHz | 2.88 | fast_hot | at most 5 | uVrms | met, extracted |
+| CMRR at 50 Hz, worst of 30 mismatch samples | 76.6 | tt | at least 70 | dB | met, extracted |
+| THD, 2.5 mVpp at 100 Hz | 0.39 | fast_hot | at most 1 | % | met, extracted |
+| Supply current | 19.6 | tt | at most 30 | uA | met, extracted |
+| Driver phase margin into 5 pF | 72.2 | fast_hot | at least 55 | deg | met, schematic driver |
+| LNA loop phase margin | 81.6 | fast_hot | at least 55 | deg | met, extracted |
+| Bias start-up after a ramp of 1 us or 1 ms | 9.0 | slow_cold | at most 100 | us | met, extracted |
+| Whole channel in transient, tt (function_tt) | 39.99 | tt | 39.5 to 40.5 | dB | met, extracted |
+| Whole channel in transient, every corner | 39.97 | fast_hot | 39.5 to 40.5 | dB | met, extracted |
+| Model gain against the transistors | | | at most 0.3 | dB | model not built |
 
-Rows that the specification holds on the extracted core (gain, noise,
-CMRR) are judged on the schematic until the core is drawn. Every open
-row and every part not built yet is listed in signoff/pending, which CI
-prints.
+The stretch row on noise (3 uVrms) is met; the stretch row on CMRR
+(90 dB) is missed on every sample. The drawn core's own configuration,
+`signoff run signoff/sasexg_lna.toml`, passes DRC, LVS and extraction,
+and its closed-loop gain row (39.94 dB to 40.02 dB). Every open row and
+every part not built yet is listed in signoff/pending, which CI prints.
 
 ## Set-up
 
@@ -78,20 +84,36 @@ runs, by `.ci/run`):
 make check
 ```
 
-These need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with NumPy and pytest, GNU make and patch. `make plots` redraws the
-datasheet curves from the last sign-off run and needs matplotlib.
-`make kit` repeats the kit measurements of doc/kit_measurements.rst, and
-`make powerup` runs the channel for 2 s from zero supply; neither is part
-of CI.
+These need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout
+(with its Python module), Magic and Netgen, Python 3 with NumPy and
+pytest, GNU make and patch. `make layout` draws build/gds/sasexg_lna.gds
+from layout/sasexg_lna.py (the GDS is never committed), and `make rules`
+measures the latch-up tie distance (LU.b) and the wide-metal spacing on it
+with the project's own script, layout/check_rules.py.
+
+Outside CI: `make plots` redraws the datasheet curves from the last
+sign-off run and needs matplotlib; `make kit` repeats the kit
+measurements of doc/kit_measurements.rst; `make powerup` runs the channel
+for 2 s from zero supply; `make crossings` runs each block's shortest
+bench at the crossings of the proof range; `make overload` and
+`make recovery` run the long overload and recovery transients. Their
+configuration is signoff/extra/sasexg_extra.toml, which CI does not
+run.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges the benches,
 corners, mismatch samples and planted faults against the locked limits
-in signoff/sasexg.limits.toml. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN: what fails
-is all on signoff/pending.
+in signoff/sasexg.limits.toml, and DRC, LVS and extraction of the drawn
+core in signoff/sasexg_lna.toml. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. Today the verdict of signoff/sasexg.toml is
+SIGNOFF OPEN: what fails is all on signoff/pending.
+
+A whole `.ci/run` on a clean clone took CITIME on this machine's 8 cores,
+most of it in the channel benches on the extracted core. The planted
+faults are a slipped decimal point in the reference resistor (caught by
+the supply current row) and a settling element routed to the wrong
+column of the capacitor array (caught by LVS).
 
 ## Devices
 
@@ -102,20 +124,22 @@ area needed (about 2000 um^2) tunnels about 0.1 nA, which would collapse
 the pseudo-resistors and move the lower band edge to hundreds of hertz.
 The thick-oxide device has no gate tunnelling in the kit's model and a
 third of the gate capacitance per area. For the same reason the restore
-switches on the input nodes and the timer's restart device are
-sg13_hv_nmos. Every other device is sg13_lv.
+switches and settling elements on the input nodes, their bias replica,
+and the restore block's timer clear devices and ready replica are
+thick-oxide. Every other device is sg13_lv.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file: bias, LNA OTA, capacitor array, pseudo-resistor, LNA, restore timer, driver, channel |
+| cells/ | one block a file: bias, LNA OTA, capacitor array, pseudo-resistor, LNA, restore, driver, channel |
+| layout/ | the LNA core's layout script and the project's own rule script |
 | benches/ | one ngspice deck a bench, as the sign-off rows name them |
 | measure/ | noise integrator, THD extractor and other raw-file readers (product code) |
 | tests/ | tests of measure/, their inputs in tests/cases/, planted faults in tests/faults/ |
 | kit/ | kit measurement decks run before sizing |
 | tools/ | capacitor array generator, kit runner, datasheet plotter |
-| signoff/ | sign-off configuration, locked limits, pending list |
+| signoff/ | sign-off configurations (channel, drawn LNA core), locked limits, pending list; extra/ holds the runs outside CI |
 | doc/ | datasheet, design review, design failure notes, kit measurements, plots |
 
 cells/sasexg_capfb.spice is generated by tools/gen_capfb.py, and CI
