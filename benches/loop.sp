@@ -43,7 +43,7 @@ set num_threads=1
 * supplies ramped in 1 us and the input network starting at its nodeset
 * (VREF). Both restore phases run inside it. The tight tolerances and the
 * supply ramp keep the transient from failing on some mismatch samples.
-optran 0 0 0 20u 25m 1u
+optran 0 0 0 2u 25m 1u
 * LNA
 ac dec 20 100 100meg
 let loopgain = -v(lna_out) / v(fb)

@@ -390,16 +390,27 @@ largest output error at fast_hot.
 5.3 Overload and rst
 --------------------
 
-After an overload the inner nodes of the pseudo-resistor stacks hold
-charge that rst does not reset, and it drains back onto the inputs over
-tens of seconds. With the electrodes reversed for 60 s at tt, a pulse on
-rst brings the LNA output to 0.30 mV from VREF, but over the next 100 s
-the output drifts to 136 mV from VREF (``make overload``, extracted core,
-tt). OVERLOAD_SHORT
+With the electrodes reversed for 5 s, 20 s or 60 s at tt, a pulse on rst
+brings the LNA output to 0.30 mV from VREF 1 ms after the release. Over
+the next 100 s the output then drifts to 136 mV below VREF, the same
+figure to five digits after each of the three overloads (``make
+overload``, extracted core, tt). A drift that does not depend on the
+overload's length does not come from charge left on the stacks' inner
+nodes; its cause is not found, and a slow settling of the input nodes
+after any release and an integration error of the long time steps on the
+teraohm nodes are both open. The longest overload that rst clears within
+50 mV for 100 s is therefore not established.
 
 Without rst, a 300 mV step on one electrode keeps the output out of range
-until the stack has moved the step's charge, which near zero bias takes
-about R0 Cin. RECOVERY
+until the stacks have moved the step's charge. While the output is at a
+rail the loop is open, and near zero bias each input node then settles
+with the stack's resistance times the whole input capacitance, about 101
+times the R Cf that sets the lower band edge. From the lower edges of
+section 4 this time constant is about 4.5 h at tt, 5.7 h at slow_cold and
+5.6 min at fast_hot, and the output needs about three of them to come back
+inside VREF plus or minus 150 mV. These are estimates from the ac bench,
+not transients: ``make recovery`` holds the transient bench for them, and
+it was not run for this datasheet.
 
 Application note: pulse rst after every out-of-range output, for example
 after an electrode is connected or reversed, and after a defibrillation

@@ -244,10 +244,11 @@ on the extracted core where a bench simulates the channel.
        stacks hold charge that rst does not reset, and it drains back onto
        gn over tens of seconds.
      - serious
-     - Measured by make overload (reversal, rst, then 100 s): after 60 s
-       of reversal the output drifts 136 mV from VREF after the rst
-       release. The stacks' inner nodes are not reset; the datasheet
-       states the longest overload that rst clears. Listed.
+     - Measured by make overload (reversal, rst, then 100 s): after 5 s,
+       20 s and 60 s of reversal alike the output drifts 136 mV from VREF
+       in the 100 s after the rst release, so the drift is not the
+       inner-node charge of this case; its cause is open. The inner nodes
+       are not reset. Listed.
      - make overload at tt (extracted); signoff/pending.
    * - 24
      - A release at a peak of 100 mVpp of mains common mode leaves common

@@ -396,7 +396,8 @@ about a minute a sample): the hold and release drivers of sasexg_restore
 made long (l=2u) so both lines switch in about a microsecond, 20 fF of wire
 load on the comparator outputs run1 and run2, reltol=1e-4 and abstol=1e-13,
 a 1 us supply ramp and 10 us steps. The loop bench still failed at
-fast_hot with 10 us steps and passed with 2, 5 and 20 us; it uses 20 us.
+fast_hot with 10 us steps, at slow_cold with 20 us and at tt with 5 us,
+and passes at all three with 2 us, which it uses.
 The step size of each deck was chosen so that its runs complete, which
 these fixed seeds and corners make repeatable, but a change to the circuit
 can move a failure to another run.

@@ -128,3 +128,55 @@ with the restore switches in the isolated p-well at VREF) gives V(input) - VREF 
 +0.035 mV and +0.022 mV for the positive and negative inputs, both with
 abstol at its default and at 1e-16. The values do not move. (Before the
 restore path existed the same deck gave -0.745 mV and -0.758 mV.)
+
+7. Settling element of the restore
+==================================
+
+One settling element (sg13_hv_nmos, w=0.5u, l=8u) against its replica of
+twelve units (w=0.5u, l=2u each, diode connected, source and body at
+VREF) fed with 1.2 nA gives the resistances and saturation currents below
+(``kit/settling_element.sp``, ``make kit`` on commit 3a888f8). The
+saturation current is taken with 0.3 V across the element.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Resistance at Vds = 0 (GOhm)
+     - 0.86
+     - 0.84
+     - 0.91
+   * - Saturation current (pA)
+     - 29
+     - 27
+     - 32
+
+8. Stack current with the loop open
+===================================
+
+With the LNA output at a rail the feedback stack carries more than its
+zero-bias current. ``kit/pseudores_stack.sp`` (commit 3a888f8) gives the
+current through one stack of four elements with 0.4 V and -0.3 V across
+it. At slow_cold Newton's method does not converge for the stack (Design
+Failure Notes, note 4.3) and the deck gives no figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14
+
+   * - Figure
+     - tt
+     - fast_hot
+   * - Zero-bias resistance (TOhm)
+     - 143
+     - 1.86
+   * - Current at +0.4 V (fA)
+     - 746
+     - 33400
+   * - Current at -0.3 V (fA)
+     - 0.52
+     - 37.7
