@@ -18,7 +18,7 @@ The LNA core (OTA, capacitor array, pseudo-resistors and restore devices)
 is drawn, and every channel figure below comes from simulations of its
 extracted layout (capacitance only) with the reference, the restore block
 and the driver as schematics. Figures are from ``signoff run
-signoff/sasexg.toml`` of commit COMMIT unless stated. The behavioural
+signoff/sasexg.toml`` of commit a440c39 unless stated. The behavioural
 model is not built yet.
 
 2. Pins
@@ -191,10 +191,7 @@ tt.
 The stretch rows are met for noise (at most 3 uVrms) and missed for CMRR
 (at least 90 dB, every sample below, best 87.6 dB). The model's agreement
 with the transistors is not measured, because the model is not built
-yet. The phase margins at fast_hot come from ``signoff sim`` of the loop
-bench at fast_hot with the operating-point step of this commit; the
-sign-off run named above lost that run to the simulator (Design Failure
-Notes, note 6.8).
+yet.
 
 The ac bench prints the headroom margins at the end of its operating
 point. The table gives them with 85 mV of common mode on the LNA inputs
@@ -369,8 +366,8 @@ unless stated; timing, threshold and ramps benches; LNA core extracted).
      - at most 1.08
      - V
    * - Ready hysteresis
-     - 47
-     - 43
+     - 48
+     - 44
      - 54
      - at least 20
      - mV
@@ -454,8 +451,8 @@ small.
 =========
 
 The curves are drawn by ``tools/plot_datasheet.py`` from the raw files of
-``signoff run`` of commit a04b2e9 (schematic), by ``make plots`` after a
-sign-off run.
+``signoff run`` of commit a440c39 (extracted LNA core), by ``make plots``
+after a sign-off run.
 
 .. image:: plots/gain.png
 
@@ -467,17 +464,26 @@ Input-referred noise density, output noise over the 100 Hz gain.
 
 .. image:: plots/restore.png
 
-Power-up with a 1 us ramp at tt, an electrode reversal at 5 ms and a
-pulse on rst at 5.01 ms.
+Power-up with a 1 us ramp at tt and 100 mVpp of mains common mode whose
+peak falls on the release, an electrode reversal at 32 ms and a pulse on
+rst at 32.01 ms.
+
+.. image:: plots/layout.png
+
+The drawn LNA core, 365 um by 552 um: the capacitor array at the top, the
+pseudo-resistor stacks and the restore devices below it, the input pair
+with its guard ring, and the mirror and second stage at the bottom. Drawn
+by ``tools/draw_layout.py`` (``make plots``) from the GDS that
+``make layout`` builds.
 
 8. Simulation notes
 ===================
 
 The signal-path benches take their operating point from the end of a
-10 ms transient with the supplies on from the start and the input network
-starting at VREF, through which the restore holds both inputs at VREF.
-At slow_cold Newton's method finds no operating point for the teraohm
-input nodes (Design Failure Notes, note 4.3), and the sign-off tool notes
-every bench whose point came from a transient. The ac bench prints the
-input-node voltages from Newton's point, to show their DC leakage, and
-that print is wrong at slow_cold.
+25 ms transient with the supplies ramped in 1 us and the input network
+starting at VREF, through which both restore phases run. At slow_cold
+Newton's method finds no operating point for the teraohm input nodes
+(Design Failure Notes, note 4.3), and the sign-off tool notes every bench
+whose point came from a transient. That transient stops in ngspice on some
+runs with the extracted core; the tolerances and step sizes that let every
+run of the sign-off complete are in Design Failure Notes, note 6.8.
