@@ -6,6 +6,8 @@ import klayout.db as db
 
 DBU = 0.001
 
+# Layer numbers are typed here again, apart from the checker, so that a wrong
+# layer in layout/check_rules.py fails these tests.
 ACTIV       = (1, 0)
 CONT        = (6, 0)
 NSD_BLOCK   = (7, 21)
