@@ -31,14 +31,14 @@ cl    out   0  {cload}
 
 .control
 set num_threads=1
-save v(xdut.restore) v(xdut.lna_out) v(out)
+save v(xdut.release) v(xdut.lna_out) v(out)
 tran 1u 2 0 10m
 
 * last time the LNA output is more than 10 mV from VREF
 let away = abs(v(xdut.lna_out) - vref_v) gt 0.01
 let recovery_ms = vecmax(away * time) * 1e3
 echo "recovery_ms = $&recovery_ms"
-meas tran release_s when v(xdut.restore)=0.5 fall=1
+meas tran release_s when v(xdut.release)=0.5 rise=1
 let release_ms = release_s * 1e3
 echo "release_ms = $&release_ms"
 meas tran out_20ms find v(xdut.lna_out) at=20m
