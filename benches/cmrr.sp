@@ -4,6 +4,11 @@ sasexg cmrr bench
 * Channel
 *******************************************************************************
 .include sasexg_params.spice
+
+* optran step: 10 us at 1.08 V and 20 us above. On the extracted core 10 us
+* stopped at fast_hot and on cmrr sample 13, and 20 us at slow_cold
+* (Design Failure Notes, note 6.8).
+.csparam op_slow = {vdd < 1.1 ? 1 : 0}
 .include ../cells/sasexg_channel.spice
 .include sasexg_nodeset.spice
 
@@ -29,7 +34,11 @@ set num_threads=1
 * supply ramp keep the transient from failing on some mismatch samples.
 * The LNA output keeps the offset that the release leaves, which the
 * pseudo-resistors remove with a time constant near 80 s.
-optran 0 0 0 10u 25m 1u
+if op_slow
+  optran 0 0 0 10u 25m 1u
+else
+  optran 0 0 0 20u 25m 1u
+end
 op
 let lna_offset = abs(v(xdut.lna_out) - v(vref)) * 1e3
 echo "lna_offset_mv = $&lna_offset"

@@ -4,6 +4,11 @@ sasexg noise bench
 * Channel
 *******************************************************************************
 .include sasexg_params.spice
+
+* optran step: 10 us at 1.08 V and 20 us above. On the extracted core 10 us
+* stopped at fast_hot and on cmrr sample 13, and 20 us at slow_cold
+* (Design Failure Notes, note 6.8).
+.csparam op_slow = {vdd < 1.1 ? 1 : 0}
 .include ../cells/sasexg_channel.spice
 .include sasexg_nodeset.spice
 
@@ -27,7 +32,11 @@ set num_threads=1
 * supplies ramped in 1 us and the input network starting at its nodeset
 * (VREF). Both restore phases run inside it. The tight tolerances and the
 * supply ramp keep the transient from failing on some mismatch samples.
-optran 0 0 0 10u 25m 1u
+if op_slow
+  optran 0 0 0 10u 25m 1u
+else
+  optran 0 0 0 20u 25m 1u
+end
 * midband gain for the referral
 ac dec 20 10 1k
 let vind = v(sp) - v(sn)

@@ -19,6 +19,12 @@ vsn   sn    0  dc {vref - eoffset/2}
 rsp   sp    inp {rsource}
 rsn   sn    inn {rsource}
 
+* Step control: a pulse that drives nothing but a resistor puts breakpoints
+* every 5 us through the power-on restore, where the timers trip, so the
+* long steps of the recovery cannot jump across a trip.
+vtick tick  0  pulse(0 1 0 1u 1u 4u 10u 2500)
+rtick tick  0  1meg
+
 xdut  vdd 0 inp inn vref out 0 sasexg_channel
 cl    out   0  {cload}
 

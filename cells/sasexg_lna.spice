@@ -8,8 +8,8 @@
 xcap   inp  inn  gp   gn   vref fb vss sasexg_capfb                      $ Cin = 100 Cu, Cf = 1 Cu per side
 
 * bias of the OTA inputs
-xrp    gp   vref vref     sasexg_pseudores                               $ positive input held at VREF
-xrn    gn   fb   vref     sasexg_pseudores                               $ negative input returned to fb
+xrp    gp   vref vref release sasexg_pseudores                               $ positive input held at VREF
+xrn    gn   fb   vref release sasexg_pseudores                               $ negative input returned to fb
 
 * amplifier
 xota   vdd  vss  vbp  gp   gn   out  hold sasexg_lna_ota
@@ -39,8 +39,12 @@ xe     gn   vg   fb   vref sg13_hv_nmos w=0.5u  l=8u    ng=1 as=0.17p  ad=0.17p 
 * The replica has its source on VREF like the element, so the element sees the
 * replica's Vgs. Released, vg is pulled to vss while the replica stays biased,
 * so no junction of the p-well is forward biased.
+* While the elements settle, xed is off across the replica's gate, so its
+* leakage is taken from the replica's 1 nA. A thin-oxide device leaked 1.25 nA
+* at ff, 1.32 V, 70 C and left the elements near 100 GOhm; the thick-oxide
+* one leaks four decades less.
 xeb    vr   vbp  vdd  vdd  sg13_lv_pmos w=1u    l=200u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u   $ 1/1000 of the unit, about 1 nA
 xer    vr   vr   vref vref sg13_hv_nmos w=6u    l=2u    ng=12 as=1.29p ad=1.14p  ps=6.16u pd=4.56u   $ twelve units in parallel
 xep    vg   release vr vdd  sg13_lv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u   $ passes the replica gate while restoring
-xed    vg   release vss vss sg13_lv_nmos w=0.5u  l=5u    ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u   $ element off, Vgs = -VREF; long for a gentle edge
+xed    vg   release vss vss sg13_hv_nmos w=0.5u  l=5u    ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u   $ element off, Vgs = -VREF; thick oxide, off it leaks 0.13 pA at ff 70 C
 .ends

@@ -387,16 +387,17 @@ largest output error at fast_hot.
 5.3 Overload and rst
 --------------------
 
-With the electrodes reversed for 5 s, 20 s or 60 s at tt, a pulse on rst
-brings the LNA output to 0.30 mV from VREF 1 ms after the release. Over
-the next 100 s the output then drifts to 136 mV below VREF, the same
-figure to five digits after each of the three overloads (``make
-overload``, extracted core, tt). A drift that does not depend on the
-overload's length does not come from charge left on the stacks' inner
-nodes; its cause is not found, and a slow settling of the input nodes
-after any release and an integration error of the long time steps on the
-teraohm nodes are both open. The longest overload that rst clears within
-50 mV for 100 s is therefore not established.
+During both restore phases every inner node of the two pseudo-resistor
+stacks is held at VREF by a thick-oxide switch, so an overload leaves no
+charge inside the stacks. With the electrodes reversed for 60 s at tt, a
+pulse on rst brings the LNA output to 0.35 mV from VREF 1 ms after the
+release, and over the next 100 s it stays within 2.1 mV of VREF (1.7 mV
+at the end; ``make overload``, extracted core, tt, gmin=1e-18). Without
+the switches the same output ran to 87 mV from VREF after a 5 s overload
+and to 21.5 mV after a plain rst (Design Failure Notes, note 6.13); with
+them a 5 s overload on the schematic stays within 0.18 mV for 100 s. The
+switches return the inner nodes whatever charge they hold, but 60 s is the
+longest overload that was run.
 
 Without rst, a 300 mV step on one electrode keeps the output out of range
 until the stacks have moved the step's charge. While the output is at a

@@ -244,12 +244,14 @@ on the extracted core where a bench simulates the channel.
        stacks hold charge that rst does not reset, and it drains back onto
        gn over tens of seconds.
      - serious
-     - Measured by make overload (reversal, rst, then 100 s): after 5 s,
-       20 s and 60 s of reversal alike the output drifts 136 mV from VREF
-       in the 100 s after the rst release, so the drift is not the
-       inner-node charge of this case; its cause is open. The inner nodes
-       are not reset. Listed.
-     - make overload at tt (extracted); signoff/pending.
+     - The 136 mV drift that make overload first showed came from
+       ngspice's default gmin (case 36). With gmin=1e-18 the case is real:
+       after 5 s of reversal and rst the output ran to 87 mV below VREF,
+       and a plain rst left 21.5 mV (Design Failure Notes, note 6.13).
+       Each stack's seven inner nodes now have a thick-oxide PMOS to VREF
+       that is on through both restore phases.
+     - make overload at tt (extracted core, 60 s); a 5 s overload on the
+       schematic, note 6.13.
    * - 24
      - A release at a peak of 100 mVpp of mains common mode leaves common
        mode stored on both inputs, which then swing up to about 85 mV from
@@ -344,3 +346,22 @@ on the extracted core where a bench simulates the channel.
      - Soft restore edges, tight tolerances, a 1 us supply ramp and a
        step size chosen per deck.
      - cmrr over 30 samples; Design Failure Notes, note 6.8.
+   * - 36
+     - ngspice's default gmin of 1e-12 S is a thousand times the stacks'
+       zero-bias conductance, so a long transient carries the teraohm
+       nodes wherever gmin pulls them.
+     - serious (simulation)
+     - Every sign-off configuration sets gmin=1e-18; the released
+       channel's operating point and the long transients then agree.
+     - make overload; restore bench at tt with both values (Design Failure
+       Notes, note 6.12).
+   * - 37
+     - While the elements settle, a thin-oxide pull-down on their gate
+       line is off but leaks; at ff and 70 C with wcs passives it took
+       1.25 nA of the replica's 1.29 nA and left the elements near
+       100 GOhm, so the output settled 52 mV below VREF.
+     - serious
+     - The pull-down xed is a thick-oxide device, which leaks 0.13 pA
+       there.
+     - loop_restore and ac benches at ff_passive_wcs (Crossing Runs);
+       Design Failure Notes, note 6.11.

@@ -170,7 +170,9 @@ I-V is its own ``op``.
 --------------------
 
 Setting gmin below its default of 1e-12 stopped the kit's OSDI devices
-from converging at all. gmin is left at its default.
+from converging at all in the first transistor cut, and gmin was left at its
+default. Note 6.12 found that default to be wrong for the stacks; with the
+present circuit every sign-off run converges at gmin=1e-18.
 
 4.6 Pin order in the loop deck
 ------------------------------
@@ -401,6 +403,17 @@ and passes at all three with 2 us, which it uses.
 The step size of each deck was chosen so that its runs complete, which
 these fixed seeds and corners make repeatable, but a change to the circuit
 can move a failure to another run.
+With the inner-node resets of note 6.13 and gmin=1e-18, the first full
+sign-off stopped with timestep too small in seven runs: the 25 ms optran of
+ac, noise, thd and channel at fast_hot, of cmrr and channel on sample 13 at
+tt, and the ramps bench's 10 ms ramp at tt (2 us steps). Each of the three
+runs tried (ac at fast_hot, channel on sample 13, the 10 ms ramp) completed
+both with the fourteen resets deleted from the extracted netlist and with
+xed back in thin oxide, and with the original gmin it still stopped, so no
+single device or option was the cause. ac, noise, thd, channel and cmrr
+now take 20 us optran steps, with which the four stopped runs that were
+tried complete, and the ramps bench takes at least 4 us (3 us still
+stopped, 4 us completed).
 
 6.9 Long transients at the restore edges
 ----------------------------------------
@@ -416,3 +429,58 @@ three corners pass.
 The ramps bench first placed the supply drop at a fixed 30 ms, so with a
 100 ms ramp the PWL times went backwards and the run failed. The drop now
 starts 30 ms after the end of the ramp.
+
+6.11 Element bias drained by the off pull-down
+----------------------------------------------
+
+At ff, 1.32 V, 70 C with wcs passives the LNA output sat 51.9 mV below
+VREF in the settling phase (loop_restore bench, extracted core, commit
+1b3361e) and 77 mV below it after the release (ac bench). The operating
+point of that run showed the replica's gate vr 16 mV below VREF: of the
+1.29 nA that xeb feeds the replica, 1.25 nA left through xed, the
+thin-oxide pull-down of the element gate, which is off while the elements
+settle but has a threshold near 0.13 V at that corner. The elements then
+ran at about 0.3 pA and some 100 GOhm, and the 0.26 pA that flowed
+through xe needed 54 mV across it. At bcs passives the bias current is higher
+and the replica kept enough current, which is why fast_hot passed. xed is
+now a thick-oxide device, which leaks 0.13 pA at that corner instead of
+1.4 nA (kit operating point, w=0.5u l=5u, Vds=0.55 V); the same run then
+gives -0.13 mV.
+
+6.12 Overload drift made by gmin
+--------------------------------
+
+make overload (extracted core, tt) showed the LNA output 0.30 mV from VREF
+after the rst release and 136 mV below it 100 s later, the same after 5 s,
+20 s and 60 s of reversal. The same deck at 5 s with the inner nodes of both
+stacks saved showed every inner node at about 0 V, gp at 8 mV and the output
+at -102 mV already before rst, and the same with no reversal at all, so the
+drift did not come from the overload. A run with the reversal and 10 ms
+steps instead of 100 ms gave the same figures, so it was not the step size.
+With gmin=1e-18 instead of ngspice's default 1e-12 the same deck kept the
+stacks near VREF, as the operating point of the released channel does (gp
+5.5 mV and the output 10 mV from VREF at gmin 1e-15 and 1e-18). At the
+default, gmin is a thousand times the stacks' zero-bias conductance, and
+over seconds it carried their inner nodes away. These runs used
+benches/overload.sp on the circuit of commit 1b3361e with the thick-oxide
+xed of note 6.11, with the options edited by hand outside the project. All
+three sign-off configurations now set gmin=1e-18. On the restore bench at
+tt this moved the input common mode after the release from 69.9 mV to
+79.8 mV (still within the 85 mV of the headroom budget) and rst_offset
+from 0.07 mV to 0.44 mV.
+
+6.13 Inner-node charge after an overload and after a restore
+------------------------------------------------------------
+
+With gmin=1e-18 the overload deck of note 6.12 showed the real effect that
+design review finding 16 predicts. After 5 s of reversal the inner nodes of
+the feedback stack still sat 140 mV to 240 mV above VREF; rst returned gn
+and the output but not them, and the output then ran to 87 mV below VREF
+within 15 s and was still 30 mV below it after 100 s. After 60 s of
+reversal the worst was 27.6 mV, and even with no reversal a plain rst left
+21.5 mV, because the output's rise at the end of the hold phase drives the
+elements next to fb into conduction and lifts their inner nodes by up to
+300 mV. Each stack now has a thick-oxide PMOS on each of its seven inner
+nodes to the well's VREF, gated by release, so the nodes are held at VREF
+through both restore phases. The same 5 s overload on the schematic then
+stays within 0.18 mV of VREF for the 100 s after the release.

@@ -8,7 +8,8 @@ sasexg kit check: zero-bias resistance of the pseudo-resistor stack
 .options abstol=1e-18
 
 vr    r   0  0.37
-xs    a   r  r     sasexg_pseudores
+vrel  rel 0  1.2
+xs    a   r  r  rel sasexg_pseudores                 $ released: the reset switches are off
 va    a   r  dc 0 ac 1
 
 .control

@@ -25,7 +25,7 @@ RESTORE = {
     "xer": ("nmosHV", 6.0,   2.0,  12),
     "xeb": ("pmos",   1.0, 200.0,   1),
     "xep": ("pmos",   0.5,   0.5,   1),
-    "xed": ("nmos",   0.5,   5.0,   1),
+    "xed": ("nmosHV", 0.5,   5.0,   1),
 }
 
 layout = db.Layout()
@@ -301,6 +301,39 @@ for x1, x2 in ((VREF_B, -6.0), (6.0, FB_B)):
     cuts("via1", min(x1, x2) + 1, -23.9, max(x1, x2) - 1, -23.3, 0.19, 2.0, 0.06)
 stack("m2", "m3", -80.0, -23.6)
 wire("m3", 0.6, (-80.0, -23.6), (-80.0, -17.0))
+
+# inner-node resets: under each inner strip a thick-oxide PMOS from the strip
+# to the well tap (VREF), in the stack's own well, gates on one release line
+RESET_Y = -4.5  # below the well tap, in the stack's frame
+
+
+def inner_resets(mirror):
+    sign = -1 if mirror else 1
+    transform = db.DCplxTrans(1, 180, True, sign * 6.0, STACK_Y) if mirror else db.DCplxTrans(1, 0, False, 6.0, STACK_Y)
+
+    def at(x, y):
+        point = transform * db.DPoint(x, y)
+        return point.x, point.y
+
+    box("nwell", -0.62, RESET_Y - 0.62, 83.96, -2.31, transform)
+    for strip_index in range(1, 8):
+        strip = 0.15 + FINGER * strip_index
+        x = strip - 0.98  # drain strip of the switch under the stack strip
+        pcell("pmosHV", {"w": "0.5u", "l": "0.45u", "ng": "1"}, *at(x, RESET_Y), mirror)
+        gate_bar(x + 0.34, x + 0.79, RESET_Y - 0.62, transform)
+        box("via1", x + 0.47, RESET_Y - 0.495, x + 0.66, RESET_Y - 0.305, transform)
+        box("m1", x + 0.07, RESET_Y, x + 0.23, -1.6, transform)
+        box("m1", strip - 0.08, RESET_Y + 0.5, strip + 0.08, RESET_Y + 1.0, transform)
+        stack("m1", "m3", *at(strip, RESET_Y + 1.0))
+        stack("m1", "m3", *at(strip, 0.5))
+        wire("m3", 0.3, at(strip, RESET_Y + 1.0), at(strip, 0.5))
+    return at(0.15 + FINGER * 7 - 0.415, RESET_Y - 0.4)
+
+
+RESET_LEFT = inner_resets(True)
+RESET_RIGHT = inner_resets(False)
+wire("m2", 0.3, (-95.0, RESET_LEFT[1]), RESET_RIGHT)
+stack("m2", "m3", -95.0, RESET_LEFT[1])
 
 
 # -----------------------------------------------------------------------------
@@ -606,7 +639,7 @@ for key, x in (("xep", EP_X), ("xed", ED_X)):
     wire("m2", 0.3, (x + 0.53 + length, SWITCH_Y + 0.25), (x + 0.53 + length, -63.5))
 EP_GATE = EP_X + 0.34 + RESTORE["xep"][2] / 2
 ED_GATE = ED_X + 0.34 + RESTORE["xed"][2] / 2
-wire("m3", 0.6, (ED_GATE, -56.0), (EP_GATE, -56.0))
+wire("m3", 0.6, (ED_GATE, -56.0), (EP_GATE, -56.0), (-95.0, -56.0), (-95.0, RESET_LEFT[1]))
 label("release", "m3", ED_GATE, -56.0)
 wire("m2", 0.3, (ED_X + 0.53 + RESTORE["xed"][2], -63.5), (7.5, -63.5))
 wire("m1", 0.3, (EP_X + 0.15, SWITCH_Y), (EP_X + 0.15, -62.0))
