@@ -52,7 +52,8 @@ KIT_RUNS := pseudores_element:tt pseudores_element:slow_cold pseudores_element:f
             pseudores_stack:tt pseudores_stack:fast_hot rppd_noise:tt \
             hv_pmos_flicker:tt hv_pmos_flicker:slow_cold hv_pmos_flicker:fast_hot \
             hv_pmos_gate:tt hv_pmos_gate:fast_hot input_abstol:tt \
-            settling_element:tt settling_element:slow_cold settling_element:fast_hot
+            settling_element:tt settling_element:slow_cold settling_element:fast_hot \
+            restore_leakage:tt restore_leakage:slow_cold restore_leakage:fast_hot
 kit:
 	@for run in $(KIT_RUNS); do \
 	  deck=$${run%%:*}; corner=$${run##*:}; \

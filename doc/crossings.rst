@@ -6,11 +6,13 @@ sasexg Crossing Runs
 =============
 
 Each block's shortest bench was run once, outside CI, at the crossings
-that the proof range allows beyond the three sign-off corners, with
-``make crossings`` (configuration signoff/extra/sasexg_extra.toml). The
-LNA core is its extraction, the other blocks are schematics. The circuits
-are those of commit 3a888f8. The threshold runs used an earlier version of
-the threshold bench whose supply ramped down only to 0.7 V.
+that the proof range allows beyond the three sign-off corners, with the
+benches of ``make crossings`` (configuration
+signoff/extra/sasexg_extra.toml, gmin=1e-18). The LNA core is its
+extraction, the other blocks are schematics. The circuits are those of
+commit b521ebb; the ac deck then took 20 us optran steps at every supply
+(b521ebb takes 10 us at 1.08 V). An earlier set of runs on
+commit 3a888f8 found the settling-phase offset of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -66,94 +68,95 @@ not complete; its reason follows the table.
    * - Bias start-up, us (startup)
      - 9.5
      - 6.6
-     - 6.4
-     - 9.4
-     - 6.4
+     - 6.5
+     - 9.5
+     - 6.3
    * - Ready threshold rising, V (threshold)
      - 0.857
      - 0.763
      -
      - 0.980
-     - 0.76 (rising only)
+     - 0.751
    * - Ready hysteresis, mV (threshold)
      - 55
      - 53
      -
      - 43
-     -
+     - 55
    * - LNA phase margin, deg (loop)
      - 83.3
      - 81.7
      - 82.0
-     -
-     -
+     - 82.2
+     - 83.4
    * - Driver phase margin, deg (loop)
      - 78.9
      - 72.1
      - 73.6
-     -
-     -
+     - 73.0
+     - 79.6
    * - Settling-phase phase margin, deg (loop_restore)
-     - 77.9
-     - 81.0
-     - 76.7
-     - 76.9
-     - 83.3
+     - 77.3
+     - 75.0
+     - 76.3
+     - 76.8
+     - 77.1
    * - Settling-phase LNA output from VREF, mV (loop_restore)
-     - -0.01
-     - -0.43
+     - -0.00
+     - -0.07
      - -0.03
      - 0.01
-     - -51.9
+     - -0.08
    * - Gain at 100 Hz, dB (ac)
      - 40.01
      - 39.93
+     -
+     - 39.98
      - 39.96
-     -
-     - 39.97
    * - Lower edge, Hz (ac)
-     - 0.0016
-     - 0.061
-     - 0.0012
+     - 0.0036
+     - 0.109
      -
-     - 0.011
+     - 0.00093
+     - 0.090
    * - Upper edge, Hz (ac)
      - 7792
-     - 12035
-     - 12770
+     - 12039
      -
-     - 8192
+     - 11774
+     - 8251
+   * - LNA output from VREF after the release, mV (ac)
+     - 0.05
+     - 0.37
+     -
+     - 0.12
+     - 0.07
    * - Supply current, uA (supply)
      - 19.7
      - 25.1
      - 20.4
-     -
+     - 19.5
      - 20.6
 
-Runs that did not complete or miss a figure:
+Runs that did not complete:
 
 - threshold at ff_high_cold: ngspice stopped with timestep too small at
-  2.6 ms, during the rising ramp (node xbias.vn).
-- threshold at ff_passive_wcs: the falling threshold lies below 0.7 V, the
-  bottom of that bench's ramp then; the bench now ramps down to 0.5 V.
-- supply, loop and ac at ss_passive_bcs, and loop at ff_passive_wcs: the
-  operating-point transient stopped with timestep too small (Design
-  Failure Notes, note 6.8).
+  2.6 ms, during the rising ramp (node xbias.vn), as on commit 3a888f8.
+- ac at ff_high_cold: the 25 ms operating-point transient stopped with
+  timestep too small (Design Failure Notes, note 6.8); on commit 3a888f8
+  it completed.
 
 3. Findings
 ===========
 
-Every completed figure meets its sign-off row at these crossings. Two
-results are open and listed on signoff/pending:
+Every completed figure meets its sign-off row at these crossings.
 
-- At ff_passive_wcs the LNA output sits 52 mV below VREF in the settling
-  phase (loop_restore bench) and 77 mV below VREF after the release (ac
-  bench), against at most 0.5 mV and 6.7 mV at every other corner and
-  crossing, so its low-end output margin for the full swing is -67 mV
-  there. A 52 mV error held through a 0.9 GOhm element points to tens of
-  picoamperes of DC current into an input node at that crossing. The cause
-  is not found yet; the restore bench was not run there.
-- Five runs did not complete in ngspice (above).
+- On commit 3a888f8 the LNA output sat 52 mV below VREF in the settling
+  phase at ff_passive_wcs (loop_restore) and 77 mV below it after the
+  release (ac). The thin-oxide pull-down of the element gate leaked most
+  of the replica's current there (Design Failure Notes, note 6.11); with
+  a thick-oxide pull-down the same crossing gives -0.08 mV and 0.07 mV.
+- The two runs above did not complete and are listed on signoff/pending.
 
 The LNA headroom margins that the ac bench prints at the crossings use the
 saturation voltages of the sign-off corner with the same supply, so at

@@ -18,7 +18,8 @@ The LNA core (OTA, capacitor array, pseudo-resistors and restore devices)
 is drawn, and every channel figure below comes from simulations of its
 extracted layout (capacitance only) with the reference, the restore block
 and the driver as schematics. Figures are from ``signoff run
-signoff/sasexg.toml`` of commit a440c39 unless stated. The behavioural
+signoff/sasexg.toml`` of commit b521ebb (the CI run on a clean clone)
+unless stated. The behavioural
 model is not built yet.
 
 2. Pins
@@ -116,25 +117,25 @@ tt.
      - 39.5 to 40.5
      - dB
    * - Lower -3 dB edge
-     - 0.00099
-     - 0.00078
-     - 0.048
+     - 0.0032
+     - 0.00076
+     - 0.108
      - at most 1
      - Hz
    * - Upper -3 dB edge
      - 9932
      - 7941
-     - 12319
+     - 12328
      - at least 1000
      - Hz
    * - Input noise, 1 Hz to 1 kHz
      - 2.30
      - 2.23
-     - 2.88
+     - 2.83
      - at most 5
      - uVrms
    * - CMRR at 50 Hz, worst of 30 samples
-     - 76.6
+     - 76.7
      -
      -
      - at least 70
@@ -142,11 +143,11 @@ tt.
    * - THD, 2.5 mVpp at 100 Hz
      - 0.014
      - 0.019
-     - 0.39
+     - 0.050
      - at most 1
      - %
    * - THD, worst of 30 samples
-     - 0.017
+     - 0.016
      -
      -
      - at most 1
@@ -172,13 +173,13 @@ tt.
    * - Bias start-up after a 1 us ramp
      - 6.6
      - 9.0
-     - 5.0
+     - 4.9
      - at most 100
      - us
    * - Channel gain in transient, tone under offset and 50 Hz common mode
      - 39.99
      - 40.02
-     - 39.97
+     - 39.94
      - 39.5 to 40.5
      - dB
    * - Channel gain in transient, worst of 30 samples
@@ -189,7 +190,7 @@ tt.
      - dB
 
 The stretch rows are met for noise (at most 3 uVrms) and missed for CMRR
-(at least 90 dB, every sample below, best 87.6 dB). The model's agreement
+(at least 90 dB, every sample below, best 89.98 dB). The model's agreement
 with the transistors is not measured, because the model is not built
 yet.
 
@@ -209,37 +210,40 @@ and the full output swing of plus or minus 150 mV.
    * - LNA input pair, top (tail saturated)
      - 205
      - 0.6
-     - 432
+     - 433
      - mV
    * - LNA input pair, bottom
      - 352
      - 432
-     - 241
+     - 240
      - mV
    * - LNA output, low end
      - 41
      - 59
-     - 3.3
+     - 10
      - mV
    * - LNA output, high end
      - 559
      - 451
-     - 667
+     - 660
      - mV
    * - Driver input, top
      - 228
      - 59
-     - 412
+     - 405
      - mV
    * - Driver input, bottom
      - 115
      - 138
-     - 67
+     - 74
      - mV
 
 The top margin of the LNA pair is thin at slow_cold. The common mode
-that a release at a mains peak actually leaves on the inputs is 61 mV to
-70 mV (restore bench), below the 85 mV of the table.
+that a release at a mains peak actually leaves on the inputs (restore
+bench) is 79.9 mV at tt and 61.7 mV at fast_hot, below the 85 mV of the
+table, but 89.1 mV at slow_cold, so there the pair's tail comes about
+3.5 mV out of saturation at the mains peak. This is open on
+signoff/pending (input_cm_headroom).
 
 5. Restore and power-up
 =======================
@@ -257,7 +261,10 @@ settles to the OTA offset alone with a time constant R Cf, and mains
 common mode reaches both inputs alike. At the release the elements are
 turned off with their gates at ground. Every thick-oxide NMOS on the input
 nodes sits in one isolated p-well tied to VREF, so their junctions add no
-leakage.
+leakage. Through both phases a thick-oxide PMOS on each of the seven inner
+nodes of each pseudo-resistor stack holds that node at VREF, so the
+restore also empties the charge that an overload or the end of the hold
+phase leaves inside the stacks (section 5.3).
 
 The first phase starts only when a ready detector finds that the
 reference runs and that the supply leaves a replica of the LNA input
@@ -282,14 +289,14 @@ unless stated; timing, threshold and ramps benches; LNA core extracted).
      - Limit
      - Unit
    * - Release after the end of a 1 us ramp
-     - 9144
-     - 10702
+     - 9136
+     - 10691
      - 7393
      - at least 200
      - us
    * - Release after the end of a 1 ms ramp
-     - 8866
-     - 10587
+     - 8857
+     - 10575
      - 6968
      - at least 200
      - us
@@ -300,57 +307,57 @@ unless stated; timing, threshold and ramps benches; LNA core extracted).
      - at least 200
      - us
    * - Settling phase
-     - 8.10
-     - 9.48
+     - 8.09
+     - 9.47
      - 6.55
      - 3 to 20
      - ms
    * - LNA output from VREF, 1 ms after release at a mains peak
-     - 0.30
-     - 0.40
-     - 3.03
+     - 0.34
+     - 0.36
+     - 0.29
      - at most 50
      - mV
    * - Driver output from VREF, same
-     - 0.25
-     - 0.39
-     - 2.92
+     - 0.28
+     - 0.36
+     - 0.18
      - at most 50
      - mV
    * - LNA output from VREF after a reversal and rst
-     - 0.07
-     - 0.36
-     - 0.62
+     - 0.45
+     - 0.46
+     - 0.38
      - at most 50
      - mV
    * - LNA output from VREF after power-up, worst of 30 samples
-     - 0.98
+     - 1.11
      -
      -
      - at most 50
      - mV
    * - Driver output from VREF after power-up, worst of 30 samples
-     - 3.18
+     - 4.47
      -
      -
      - at most 50
      - mV
    * - Input common mode after a release at a mains peak
-     - 70
-     - 61
-     - 70
+     - 79.9
+     - 89.1
+     - 61.7
      -
      - mV
    * - LNA output from VREF 20 ms after ramps of 1 us to 100 ms, worst
-     - 1.58
-     - 0.49
-     - 23.8
+     - 1.08
+     - 0.65
+     - 0.27
      - at most 50
      - mV
    * - LNA output from VREF 20 ms after a 100 us drop to zero
-     - 0.04
-     - 0.42
-     - 8.40
+     - 0.47
+     - 0.32
+     - 0.27
      - at most 50
      - mV
    * - Ready threshold, rising
@@ -372,17 +379,19 @@ unless stated; timing, threshold and ramps benches; LNA core extracted).
      - at least 20
      - mV
    * - LNA loop phase margin in the settling phase
-     - 77.4
+     - 77.1
      - 78.7
-     - 80.8
+     - 74.9
      - at least 55
      - deg
 
 On a 100 ms ramp the ready threshold is crossed well before the ramp
 ends, at about 0.81 V at fast_hot, and the release comes before the
 supply is up. The OTA offset that the restore stored then moves with the
-supply, times 101 at the output, which is why the 100 ms ramp gives the
-largest output error at fast_hot.
+supply, which is why the 100 ms ramp gives the largest output error at
+tt and slow_cold (1.08 mV and 0.65 mV). With the default gmin of earlier
+runs this error read 23.8 mV at fast_hot; gmin=1e-18 gives 0.009 mV
+there.
 
 5.3 Overload and rst
 --------------------
@@ -392,7 +401,8 @@ stacks is held at VREF by a thick-oxide switch, so an overload leaves no
 charge inside the stacks. With the electrodes reversed for 60 s at tt, a
 pulse on rst brings the LNA output to 0.35 mV from VREF 1 ms after the
 release, and over the next 100 s it stays within 2.1 mV of VREF (1.7 mV
-at the end; ``make overload``, extracted core, tt, gmin=1e-18). Without
+at the end; ``make overload`` on the circuit of commit b521ebb, extracted
+core, tt, gmin=1e-18). Without
 the switches the same output ran to 87 mV from VREF after a 5 s overload
 and to 21.5 mV after a plain rst (Design Failure Notes, note 6.13); with
 them a 5 s overload on the schematic stays within 0.18 mV for 100 s. The
@@ -404,11 +414,12 @@ until the stacks have moved the step's charge. While the output is at a
 rail the loop is open, and near zero bias each input node then settles
 with the stack's resistance times the whole input capacitance, about 101
 times the R Cf that sets the lower band edge. From the lower edges of
-section 4 this time constant is about 4.5 h at tt, 5.7 h at slow_cold and
-5.6 min at fast_hot, and the output needs about three of them to come back
+section 4 this time constant is about 1.4 h at tt, 5.8 h at slow_cold and
+2.5 min at fast_hot, and the output needs about three of them to come back
 inside VREF plus or minus 150 mV. These are estimates from the ac bench,
 not transients: ``make recovery`` holds the transient bench for them, and
-it was not run for this datasheet.
+its runs stopped in ngspice at fast_hot (0.70 s) and tt (8.4 s), so no
+transient figure exists (signoff/pending, recovery_runs).
 
 Application note: pulse rst after every out-of-range output, for example
 after an electrode is connected or reversed, and after a defibrillation
@@ -452,7 +463,7 @@ small.
 =========
 
 The curves are drawn by ``tools/plot_datasheet.py`` from the raw files of
-``signoff run`` of commit a440c39 (extracted LNA core), by ``make plots``
+``signoff run`` of commit b521ebb (extracted LNA core), by ``make plots``
 after a sign-off run.
 
 .. image:: plots/gain.png
@@ -488,3 +499,9 @@ Newton's method finds no operating point for the teraohm input nodes
 whose point came from a transient. That transient stops in ngspice on some
 runs with the extracted core; the tolerances and step sizes that let every
 run of the sign-off complete are in Design Failure Notes, note 6.8.
+
+Every run uses gmin=1e-18. At ngspice's default of 1e-12 S, a thousand
+times the stacks' zero-bias conductance, the stacks' inner nodes ran to
+about 0 V within seconds of a long transient (Design Failure Notes, note
+6.12). The change also moved the figures that depend on the teraohm
+nodes: the lower band edge and the input common mode after a release.

@@ -258,11 +258,12 @@ on the extracted core where a bench simulates the channel.
        VREF.
      - minor
      - The restore bench releases at a common-mode peak and prints the
-       input excursion: 61 mV to 70 mV over the three corners. With the
-       budgeted 85 mV the LNA's top margin is 0.6 mV at slow_cold, after
-       the soft release edges cut the charge the release leaves on the
-       inputs from about 5 mV to 2.2 mV.
-     - restore bench (input_cm_peak_mv); ac bench margins.
+       input excursion. With gmin=1e-18 it is 79.9 mV at tt, 61.7 mV at
+       fast_hot and 89.1 mV at slow_cold, where it exceeds the budgeted
+       85 mV with which the LNA's top margin is 0.6 mV, so the case stands
+       there by about 3.5 mV. Listed, no attempt made yet.
+     - restore bench (input_cm_peak_mv); ac bench margins;
+       signoff/pending (input_cm_headroom).
    * - 25
      - Without rst a 300 mV electrode step keeps the output out of range
        for a time set by the stack's zero-bias current: hours at tt, days

@@ -410,10 +410,17 @@ tt, and the ramps bench's 10 ms ramp at tt (2 us steps). Each of the three
 runs tried (ac at fast_hot, channel on sample 13, the 10 ms ramp) completed
 both with the fourteen resets deleted from the extracted netlist and with
 xed back in thin oxide, and with the original gmin it still stopped, so no
-single device or option was the cause. ac, noise, thd, channel and cmrr
-now take 20 us optran steps, with which the four stopped runs that were
-tried complete, and the ramps bench takes at least 4 us (3 us still
-stopped, 4 us completed).
+single device or option was the cause. With 20 us optran steps and 4 us
+ramp steps the second full run completed those seven runs but stopped in
+six others: ac, noise, thd and channel at slow_cold, and the 1 us ramp and
+the drop at fast_hot. A retry inside the deck (the transient run again with
+another step when the first leaves an empty operating point) gave the
+figures, but the sign-off tool refuses a run whose log holds an ngspice
+error, so it was taken out. Each deck now takes the step with which all of
+its runs at that supply completed in one of the two full runs: ac, noise,
+thd, channel and cmrr 10 us at 1.08 V and 20 us above, and the ramps
+bench 2 us at 1.32 V and 4 us below (a ramp's ten-thousandth when that is
+longer). The CI run of commit b521ebb completed every run with these.
 
 6.9 Long transients at the restore edges
 ----------------------------------------
@@ -444,8 +451,8 @@ ran at about 0.3 pA and some 100 GOhm, and the 0.26 pA that flowed
 through xe needed 54 mV across it. At bcs passives the bias current is higher
 and the replica kept enough current, which is why fast_hot passed. xed is
 now a thick-oxide device, which leaks 0.13 pA at that corner instead of
-1.4 nA (kit operating point, w=0.5u l=5u, Vds=0.55 V); the same run then
-gives -0.13 mV.
+1.4 nA (kit/restore_leakage.sp at fast_hot, whose MOS section and
+temperature are those of the crossing); the same run then gives -0.13 mV.
 
 6.12 Overload drift made by gmin
 --------------------------------

@@ -180,3 +180,41 @@ Failure Notes, note 4.3) and the deck gives no figure.
    * - Current at -0.3 V (fA)
      - 0.52
      - 37.7
+
+9. Element-gate pull-down and inner-node reset
+==============================================
+
+``kit/restore_leakage.sp`` (``make kit``) gives the
+current of the element-gate pull-down xed while it is off across the
+replica's gate (Vgs = 0, Vds = 0.55 V), in thin and in thick oxide, and
+the conductance of the stacks' inner-node reset switch while restoring
+(gate at 0 V, source at VREF, 10 mV across) and its current when released
+(gate at VDD, 0.2 V across). The replica carries about 1.2 nA, so the
+thin-oxide pull-down takes most of it at fast_hot; the thick-oxide one is
+what sasexg_lna uses. At 0.35 nS the reset empties an inner node of
+30 fF with a time constant of about 90 us at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Thin-oxide pull-down, off (pA)
+     - 64
+     - 3.1
+     - 1369
+   * - Thick-oxide pull-down, off (pA)
+     - 0.0016
+     - 0.00004
+     - 0.13
+   * - Reset switch on (nS)
+     - 10.7
+     - 0.35
+     - 314
+   * - Reset switch off (fA)
+     - 2e-6
+     - 4e-8
+     - 3e-4

@@ -30,7 +30,8 @@ behavioural model is not built yet.
                       vref -->| to VREF      |
                               +------^-------+
                                      | hold: gp, gn, lna_out to VREF
-                                     | release: settling elements off
+                                     | release: settling elements and
+                                     |   stack inner-node resets off
                               +------+-------+
                       rst --->| ready detect |
                               | two timers   |
@@ -41,7 +42,7 @@ behavioural model is not built yet.
 
 The table gives each locked row's worst figure over the three corners
 (tt, slow_cold, fast_hot), from `signoff run signoff/sasexg.toml` of
-commit a440c39. Channel figures come from the extracted LNA core
+commit b521ebb (the CI run on a clean clone). Channel figures come from the extracted LNA core
 (capacitance only) with the reference, restore block and driver as
 schematics. The figures at every corner, and the project's own rows on
 the restore and power-up, are in the datasheet, doc/datasheet.rst.
@@ -49,17 +50,17 @@ the restore and power-up, are in the datasheet, doc/datasheet.rst.
 | Row | Worst | Where | Limit | Unit | Status |
 |---|---|---|---|---|---|
 | Midband gain at 100 Hz | 39.93 | fast_hot | 39.5 to 40.5 | dB | met, extracted |
-| Lower -3 dB edge | 0.048 | fast_hot | at most 1 | Hz | met, extracted |
+| Lower -3 dB edge | 0.108 | fast_hot | at most 1 | Hz | met, extracted |
 | Upper -3 dB edge | 7941 | slow_cold | at least 1000 | Hz | met, extracted |
-| Input noise, 1 Hz to 1 kHz | 2.88 | fast_hot | at most 5 | uVrms | met, extracted |
-| CMRR at 50 Hz, worst of 30 mismatch samples | 76.6 | tt | at least 70 | dB | met, extracted |
-| THD, 2.5 mVpp at 100 Hz | 0.39 | fast_hot | at most 1 | % | met, extracted |
+| Input noise, 1 Hz to 1 kHz | 2.83 | fast_hot | at most 5 | uVrms | met, extracted |
+| CMRR at 50 Hz, worst of 30 mismatch samples | 76.7 | tt | at least 70 | dB | met, extracted |
+| THD, 2.5 mVpp at 100 Hz | 0.050 | fast_hot | at most 1 | % | met, extracted |
 | Supply current | 19.6 | tt | at most 30 | uA | met, extracted |
 | Driver phase margin into 5 pF | 72.2 | fast_hot | at least 55 | deg | met, schematic driver |
 | LNA loop phase margin | 81.6 | fast_hot | at least 55 | deg | met, extracted |
 | Bias start-up after a ramp of 1 us or 1 ms | 9.0 | slow_cold | at most 100 | us | met, extracted |
 | Whole channel in transient, tt (function_tt) | 39.99 | tt | 39.5 to 40.5 | dB | met, extracted |
-| Whole channel in transient, every corner | 39.97 | fast_hot | 39.5 to 40.5 | dB | met, extracted |
+| Whole channel in transient, every corner | 39.94 | fast_hot | 39.5 to 40.5 | dB | met, extracted |
 | Model gain against the transistors | | | at most 0.3 | dB | model not built |
 
 The stretch row on noise (3 uVrms) is met; the stretch row on CMRR
@@ -106,10 +107,12 @@ The project needs the `signoff` command, which judges the benches,
 corners, mismatch samples and planted faults against the locked limits
 in signoff/sasexg.limits.toml, and DRC, LVS and extraction of the drawn
 core in signoff/sasexg_lna.toml. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. Today the verdict of signoff/sasexg.toml is
+SIGNOFF PASS is signed off. Every configuration runs ngspice with
+gmin=1e-18, because the default gmin swamps the femtoampere currents of
+the pseudo-resistor stacks (datasheet, section 8). Today the verdict of signoff/sasexg.toml is
 SIGNOFF OPEN: what fails is all on signoff/pending.
 
-A whole `.ci/run` on a clean clone of commit a440c39 took 27 minutes on
+A whole `.ci/run` on a clean clone of commit b521ebb took 22 minutes on
 this machine's 8 cores,
 most of it in the channel benches on the extracted core. The planted
 faults are a slipped decimal point in the reference resistor (caught by
@@ -125,8 +128,9 @@ area needed (about 2000 um^2) tunnels about 0.1 nA, which would collapse
 the pseudo-resistors and move the lower band edge to hundreds of hertz.
 The thick-oxide device has no gate tunnelling in the kit's model and a
 third of the gate capacitance per area. For the same reason the restore
-switches and settling elements on the input nodes, their bias replica,
-and the restore block's timer clear devices and ready replica are
+switches and settling elements on the input nodes, their bias replica
+and its gate pull-down, the inner-node resets of both pseudo-resistor
+stacks, and the restore block's timer clear devices and ready replica are
 thick-oxide. Every other device is sg13_lv.
 
 ## Files
