@@ -4,11 +4,6 @@ sasexg thd bench
 * Channel
 *******************************************************************************
 .include sasexg_params.spice
-
-* optran step: 10 us at 1.08 V and 20 us above. On the extracted core 10 us
-* stopped at fast_hot and on cmrr sample 13, and 20 us at slow_cold
-* (Design Failure Notes, note 6.8).
-.csparam op_slow = {vdd < 1.1 ? 1 : 0}
 .include ../cells/sasexg_channel.spice
 .include sasexg_nodeset.spice
 

@@ -490,4 +490,21 @@ elements next to fb into conduction and lifts their inner nodes by up to
 300 mV. Each stack now has a thick-oxide PMOS on each of its seven inner
 nodes to the well's VREF, gated by release, so the nodes are held at VREF
 through both restore phases. The same 5 s overload on the schematic then
-stays within 0.18 mV of VREF for the 100 s after the release.
+stays within 0.18 mV of VREF for the 100 s after the release
+(benches/overload.sp with hold_s = 5 and gmin=1e-18 on the schematic
+cells of commit b521ebb, run by hand outside the project); make overload
+on the extracted core gives 2.1 mV at most after 60 s (datasheet, section
+5.3).
+
+6.14 Recovery transient stops in ngspice
+----------------------------------------
+
+make recovery first stopped with timestep too small at 0.6 ms to 0.8 ms
+at all three corners, inside the first restore phase, because nothing
+held its steps short where the timers trip. It now carries the same
+breakpoint pulses as the overload bench through the power-on restore.
+It then stopped later, at 0.70 s at fast_hot (node inp) and at 8.4 s at tt
+(node xbias.vn), with its largest step of 1 s; the slow_cold run was
+ended by hand after about 2 h 15 min without a result. No transient
+recovery figure exists, and the item is listed on signoff/pending
+(recovery_runs).

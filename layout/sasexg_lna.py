@@ -268,10 +268,16 @@ STACK_Y = -22.0
 FINGER = 10.38
 
 
+def stack_frame(mirror):
+    """Frame of one stack: origin at its first strip, xrp mirrored about x = 0."""
+    origin = -6.0 if mirror else 6.0
+    return db.DCplxTrans(1, 180, True, origin, STACK_Y) if mirror else db.DCplxTrans(1, 0, False, origin, STACK_Y)
+
+
 def pseudo_resistor(mirror):
     sign = -1 if mirror else 1
     origin = sign * 6.0
-    transform = db.DCplxTrans(1, 180, True, origin, STACK_Y) if mirror else db.DCplxTrans(1, 0, False, origin, STACK_Y)
+    transform = stack_frame(mirror)
     pcell("pmosHV", {"w": "8u", "l": "10u", "ng": "8"}, origin, STACK_Y, mirror)
     for element in range(4):
         middle = 0.15 + FINGER * (2 * element + 1)
@@ -308,8 +314,7 @@ RESET_Y = -4.5  # below the well tap, in the stack's frame
 
 
 def inner_resets(mirror):
-    sign = -1 if mirror else 1
-    transform = db.DCplxTrans(1, 180, True, sign * 6.0, STACK_Y) if mirror else db.DCplxTrans(1, 0, False, 6.0, STACK_Y)
+    transform = stack_frame(mirror)
 
     def at(x, y):
         point = transform * db.DPoint(x, y)
