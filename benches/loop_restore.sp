@@ -17,8 +17,8 @@ rsn   sn    inn {rsource}
 * channel. The LNA's release pin is tied low, so the settling elements stay
 * biased and the loop stays in the settling phase.
 xbias vdd 0 vbp sasexg_bias
-xrst  vdd 0 vbp vref 0 hold release sasexg_restore
-xlna  vdd 0 vbp vref inp inn lna_out fb hold 0 sasexg_lna
+xrst  vdd 0 vbp vref 0 hold holdb release sasexg_restore
+xlna  vdd 0 vbp vref inp inn lna_out fb hold holdb 0 sasexg_lna
 xdrv  vdd 0 vbp lna_out out out sasexg_driver
 cl    out   0  {cload}
 cw    vbp   0  30f

@@ -508,3 +508,35 @@ It then stopped later, at 0.70 s at fast_hot (node inp) and at 8.4 s at tt
 ended by hand after about 2 h 15 min without a result. No transient
 recovery figure exists, and the item is listed on signoff/pending
 (recovery_runs).
+
+6.15 Common mode stored at the end of the first phase
+-----------------------------------------------------
+
+At slow_cold a release at a mains peak left the inputs swinging from
+3.7 mV below to 89.1 mV above VREF (restore bench, extracted core, commit
+b521ebb), over the 85 mV with which the LNA pair's top margin holds. The
+first phase's switches store the common mode of the instant at which hold
+falls. With the release at a peak, hold fell 9.5 ms earlier, near the
+opposite trough, so the whole 100 mVpp appeared above VREF. The second
+phase should remove that store, but xf and xe have their gate referred to
+VREF and pass at most UT / R, about 27 pA, once their node is above VREF,
+which moved the inputs by only about 4 mV in 9.5 ms. A store below VREF
+was removed quickly, so the elements also rectified the mains common mode.
+
+Attempt 1: each element became a pair. xf and xe keep their gate on the
+replica voltage and xf2 and xe2, of the same size, have a gate that is
+charged to that voltage in the first phase and then rides on gp or gn
+through a 0.1 pF capacitor, so the pair conducts alike both ways. Both
+devices are twice as long as before, which keeps the pair at 0.82 GOhm to
+0.88 GOhm at Vds = 0 and the restore-state phase margin as it was. With
+0.1 V across it the pair passes 269 pA one way and 673 pA the other at
+tt, where the single element passed 29 pA in saturation
+(kit/settling_element.sp). On the schematic the input common mode after
+the release came to 69.0 mV, 76.4 mV and 56.3 mV at tt, slow_cold and
+fast_hot. The row restore_input_cm now bounds it at 85 mV at every corner.
+
+The new devices moved ngspice's timestep failures. With the charging
+switches' well on their source (vr), 19 of the 30 mismatch samples of the
+cmrr bench at tt stopped in the transient operating point on the
+schematic; with the well on vdd, 3 of 30 stopped, and with the switches
+lengthened from 0.5 um to 2 um, none.
