@@ -35,8 +35,13 @@ vinjl fb      lna_out dc 0 ac 1
 set num_threads=1
 * Operating point from a 25 ms transient (optran, no Newton step), because at
 * slow_cold Newton does not converge with the gigaohm elements. The options
-* and the supply ramp are those of the channel decks.
-optran 0 0 0 10u 25m 1u
+* and the supply ramp are those of the channel decks; 10 us steps stopped
+* at fast_hot once the elements became pairs, so that corner takes 5 us.
+if op_fast
+  optran 0 0 0 5u 25m 1u
+else
+  optran 0 0 0 10u 25m 1u
+end
 op
 let lna_out_mv = (v(lna_out) - v(vref)) * 1e3
 echo "lna_out_mv = $&lna_out_mv"
