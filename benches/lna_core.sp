@@ -18,8 +18,8 @@ rsp   sp    inp {rsource}
 rsn   sn    inn {rsource}
 
 xbias vdd 0 vbp sasexg_bias
-xrst  vdd 0 vbp vref 0 hold holdb release sasexg_restore
-xlna  vdd 0 vbp vref inp inn out out hold holdb release sasexg_lna
+xrst  vdd 0 vbp vref 0 hold release sasexg_restore
+xlna  vdd 0 vbp vref inp inn out out hold release sasexg_lna
 
 * The OTA inputs are held only through teraohms, so every node of the input
 * network starts at VREF.

@@ -14,8 +14,8 @@ rsp   sp    inp {rsource}
 rsn   sn    inn {rsource}
 
 xbias vdd 0 vbp sasexg_bias
-xlna  vdd 0 vbp vref inp inn lna_out fb hold holdb release sasexg_lna
-xrst  vdd 0 vbp vref 0 hold holdb release sasexg_restore
+xlna  vdd 0 vbp vref inp inn lna_out fb hold release sasexg_lna
+xrst  vdd 0 vbp vref 0 hold release sasexg_restore
 xdrv  vdd 0 vbp lna_out drv_inn out sasexg_driver
 cl    out   0  {cload}
 cw    vbp   0  30f

@@ -17,8 +17,8 @@ rsn   sn    inn {rsource}
 * channel. The LNA's release pin is tied low, so the settling elements stay
 * biased and the loop stays in the settling phase.
 xbias vdd 0 vbp sasexg_bias
-xrst  vdd 0 vbp vref 0 hold holdb release sasexg_restore
-xlna  vdd 0 vbp vref inp inn lna_out fb hold holdb 0 sasexg_lna
+xrst  vdd 0 vbp vref 0 hold release sasexg_restore
+xlna  vdd 0 vbp vref inp inn lna_out fb hold 0 sasexg_lna
 xdrv  vdd 0 vbp lna_out out out sasexg_driver
 cl    out   0  {cload}
 cw    vbp   0  30f
@@ -35,13 +35,8 @@ vinjl fb      lna_out dc 0 ac 1
 set num_threads=1
 * Operating point from a 25 ms transient (optran, no Newton step), because at
 * slow_cold Newton does not converge with the gigaohm elements. The options
-* and the supply ramp are those of the channel decks; 10 us steps stopped
-* at fast_hot once the elements became pairs, so that corner takes 5 us.
-if op_fast
-  optran 0 0 0 5u 25m 1u
-else
-  optran 0 0 0 10u 25m 1u
-end
+* and the supply ramp are those of the channel decks.
+optran 0 0 0 10u 25m 1u
 op
 let lna_out_mv = (v(lna_out) - v(vref)) * 1e3
 echo "lna_out_mv = $&lna_out_mv"

@@ -15,10 +15,10 @@ sasexg ramps bench
 .param fall_s  = {1u + ramp_s + 30m}
 .csparam ramp_end = {drop_us > 0 ? fall_s + drop_s + 2u : 1u + ramp_s}
 .csparam vref_v   = {vref}
-* Largest step 2 us at 1.32 V, 3 us for the ramps to 1 ms and the drop at 1.08 V
-* and 4 us otherwise, or a ten-thousandth of the ramp. Other steps stopped
-* some runs in ngspice (Design Failure Notes, notes 6.8 and 6.15).
-.csparam step_max = {max(vdd > 1.3 ? 2u : vdd > 1.1 ? 4u : ramp_s < 5m ? 3u : 4u, ramp_s / 10000)}
+* Largest step 2 us at 1.32 V and 4 us below, or a ten-thousandth of the
+* ramp: with 2 us everywhere the 10 ms ramp stopped at tt, and with 4 us the
+* 1 us ramp and the drop stopped at fast_hot (Design Failure Notes, note 6.8).
+.csparam step_max = {max(vdd > 1.3 ? 2u : 4u, ramp_s / 10000)}
 
 vdd   vdd   0  pwl(0 0 1u 0 {1u + ramp_s} {vdd} {fall_s} {vdd} {fall_s + 1u} {drop_us > 0 ? 0 : vdd}
 +                {fall_s + 1u + drop_s} {drop_us > 0 ? 0 : vdd} {fall_s + 2u + drop_s} {vdd})

@@ -18,4 +18,3 @@
 * stopped at fast_hot and on cmrr sample 13, and 20 us at slow_cold (Design
 * Failure Notes, note 6.8).
 .csparam op_slow = {vdd < 1.1 ? 1 : 0}
-.csparam op_fast = {vdd > 1.3 ? 1 : 0}

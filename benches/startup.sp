@@ -21,8 +21,8 @@ rsn   sn    inn {rsource}
 * ammeter, because its tail current cannot be probed once the core is drawn.
 xbias vdd      0 vbp sasexg_bias
 vilna vdd      vdd_lna 0
-xlna  vdd_lna  0 vbp vref inp inn lna_out lna_out hold holdb release sasexg_lna
-xrst  vdd      0 vbp vref 0 hold holdb release sasexg_restore
+xlna  vdd_lna  0 vbp vref inp inn lna_out lna_out hold release sasexg_lna
+xrst  vdd      0 vbp vref 0 hold release sasexg_restore
 xdrv  vdd      0 vbp lna_out out out sasexg_driver
 cl    out      0 {cload}
 cw    vbp      0 30f

@@ -10,7 +10,7 @@ vdd   vdd   0  pwl(0 0 4m {vdd} 5m {vdd} 9m 0.5)
 vref  vref  0  {vref}
 
 xbias vdd 0 vbp sasexg_bias
-xrst  vdd 0 vbp vref 0 hold holdb release sasexg_restore
+xrst  vdd 0 vbp vref 0 hold release sasexg_restore
 cw    vbp   0  30f
 
 .options itl1=2000 method=gear

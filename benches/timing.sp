@@ -12,7 +12,7 @@ vdd   vdd   0  pwl(0 0 1u 0 2u {vdd})
 vref  vref  0  {vref}
 
 xbias vdd 0 vbp sasexg_bias
-xrst  vdd 0 vbp vref 0 hold holdb release sasexg_restore
+xrst  vdd 0 vbp vref 0 hold release sasexg_restore
 cw    vbp   0  30f
 ch    hold  0  100f                $ switch gates and route in the LNA core
 cr    release 0 50f

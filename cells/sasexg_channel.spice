@@ -5,8 +5,8 @@
 .subckt sasexg_channel vdd vss inp inn vref out rst
 
 xbias  vdd  vss  vbp sasexg_bias
-xlna   vdd  vss  vbp vref inp inn lna_out lna_out hold holdb release sasexg_lna      $ fb closes on the LNA output here
-xrst   vdd  vss  vbp vref rst hold holdb release sasexg_restore                    $ power-on restore, or the rst pin
+xlna   vdd  vss  vbp vref inp inn lna_out lna_out hold release sasexg_lna            $ fb closes on the LNA output here
+xrst   vdd  vss  vbp vref rst hold release sasexg_restore                          $ power-on restore, or the rst pin
 xdrv   vdd  vss  vbp lna_out out out sasexg_driver                        $ unity-gain buffer
 
 * wire load estimate

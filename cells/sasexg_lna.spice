@@ -2,7 +2,7 @@
 * sasexg_lna.spice  LNA core: OTA, capacitor array, pseudo-resistors
 *******************************************************************************
 
-.subckt sasexg_lna vdd vss vbp vref inp inn out fb hold holdb release
+.subckt sasexg_lna vdd vss vbp vref inp inn out fb hold release
 
 * capacitor array
 xcap   inp  inn  gp   gn   vref fb vss sasexg_capfb                      $ Cin = 100 Cu, Cf = 1 Cu per side
@@ -26,28 +26,14 @@ xsn    gn   hold vref vref sg13_hv_nmos w=1u    l=0.45u ng=1 as=0.34p  ad=0.34p 
 xso    out  hold vref vss  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u   $ sinks the 2 uA of the second stage
 
 * settling elements, gp to VREF and gn to fb
-* Each element is two devices of eight units' length against a replica of
-* twelve units, so the pair sits near 0.85 GOhm at Vds = 0. xf and xe have
-* their gate on the replica voltage and pass at most UT / R once their node
-* rises above VREF. Alone they rectified mains common mode, and a first phase
-* that ended at a mains trough left 89 mV on the inputs at slow_cold. The
-* gates of xf2 and xe2 are charged to the replica voltage in the first phase
-* and then ride on their node through a capacitor, so the pair conducts
-* alike both ways. Single long devices keep the elements free of inner nodes.
-xf     gp   vg   vref vref sg13_hv_nmos w=0.5u  l=16u   ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u   $ 1/96 of the replica's W/L
-xe     gn   vg   fb   vref sg13_hv_nmos w=0.5u  l=16u   ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u   $ twin of xf
-xf2    gp   vgp  vref vref sg13_hv_nmos w=0.5u  l=16u   ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u   $ gate riding on gp
-xe2    gn   vgn  fb   vref sg13_hv_nmos w=0.5u  l=16u   ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u   $ twin of xf2
-
-* floating gates of xf2 and xe2
-* Released, both gates go to vss, and the equal kicks reach gp and gn as
-* common mode.
-xcbp   gp   vgp  cap_cmim     w=8u    l=8u                                                        $ 0.1 pF, eight times the gate to well
-xcbn   gn   vgn  cap_cmim     w=8u    l=8u                                                        $ twin of xcbp
-xsbp   vgp  holdb vr  vdd  sg13_hv_pmos w=0.5u  l=2u    ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u   $ thick oxide, holds vgp through phase 2
-xsbn   vgn  holdb vr  vdd  sg13_hv_pmos w=0.5u  l=2u    ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u   $ twin of xsbp
-xdbp   vgp  release vss vss sg13_hv_nmos w=0.5u  l=5u    ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u   $ as xed
-xdbn   vgn  release vss vss sg13_hv_nmos w=0.5u  l=5u    ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u   $ twin of xdbp
+* Each element is one device of four units' length against a replica of
+* twelve units in parallel, so it passes 1/48 of the replica current density
+* and sits near 1 GOhm in weak inversion at Vds = 0. An element passes at most
+* UT / R once |Vds| exceeds a few UT, so the offset is slewed in at about 25 pA.
+* A single long device keeps the element free of inner nodes, which float on
+* femtofarads once it is off.
+xf     gp   vg   vref vref sg13_hv_nmos w=0.5u  l=8u    ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u   $ 1/48 of the replica's W/L
+xe     gn   vg   fb   vref sg13_hv_nmos w=0.5u  l=8u    ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u   $ twin of xf
 
 * element bias
 * The replica has its source on VREF like the element, so the element sees the

@@ -2,7 +2,7 @@
 * sasexg_restore.spice  Two-phase power-on restore for the LNA
 *******************************************************************************
 
-.subckt sasexg_restore vdd vss vbp vref rst hold holdb release
+.subckt sasexg_restore vdd vss vbp vref rst hold release
 
 *******************************************************************************
 * Ready detector

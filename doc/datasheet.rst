@@ -242,8 +242,11 @@ The top margin of the LNA pair is thin at slow_cold. The common mode
 that a release at a mains peak actually leaves on the inputs (restore
 bench) is 79.9 mV at tt and 61.7 mV at fast_hot, below the 85 mV of the
 table, but 89.1 mV at slow_cold, so there the pair's tail comes about
-3.5 mV out of saturation at the mains peak. This is open on
-signoff/pending (input_cm_headroom).
+3.5 mV out of saturation at the mains peak. The row restore_input_cm
+(at most 85 mV) is listed on signoff/pending. A first attempt, settling
+elements that conduct alike both ways, brought it to 76.0 mV but made the
+output drift after each release, and was withdrawn (Design Failure Notes,
+note 6.15).
 
 5. Restore and power-up
 =======================
@@ -346,7 +349,7 @@ unless stated; timing, threshold and ramps benches; LNA core extracted).
      - 79.9
      - 89.1
      - 61.7
-     -
+     - at most 85
      - mV
    * - LNA output from VREF 20 ms after ramps of 1 us to 100 ms, worst
      - 1.08

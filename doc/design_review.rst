@@ -12,6 +12,12 @@ changed, and the test or run that now covers it. Cases 5, 12 and 13 came
 from a second reading of the plan, cases 14 to 18 from the first transistor
 runs. Section 3 holds the cases against the first transistor cut and
 against the changed plan of the restore path, power-up and layout.
+Cases 38 to 42 came from a review of attempt 1 on the stored common mode
+(settling elements as pairs with a bootstrapped twin, and a holdb pin),
+given only the specification and the changed plan; its numbers came from
+a one-node model of the input with the kit's devices. The attempt was
+withdrawn (Design Failure Notes, note 6.15), so those cases stand against
+a design that is not in the project.
 
 2. Cases
 ========
@@ -261,9 +267,11 @@ on the extracted core where a bench simulates the channel.
        input excursion. With gmin=1e-18 it is 79.9 mV at tt, 61.7 mV at
        fast_hot and 89.1 mV at slow_cold, where it exceeds the budgeted
        85 mV with which the LNA's top margin is 0.6 mV, so the case stands
-       there by about 3.5 mV. Listed, no attempt made yet.
-     - restore bench (input_cm_peak_mv); ac bench margins;
-       signoff/pending (input_cm_headroom).
+       there by about 3.5 mV. Attempt 1 (element pairs) met it and was
+       withdrawn for an output drift after the release; the row
+       restore_input_cm is listed.
+     - restore bench (input_cm_peak_mv); row restore_input_cm; ac bench
+       margins; Design Failure Notes, note 6.15.
    * - 25
      - Without rst a 300 mV electrode step keeps the output out of range
        for a time set by the stack's zero-bias current: hours at tt, days
@@ -366,3 +374,51 @@ on the extracted core where a bench simulates the channel.
        there.
      - loop_restore and ac benches at ff_passive_wcs (Crossing Runs);
        Design Failure Notes, note 6.11.
+   * - 38
+     - The restore bench places the release on a mains peak, so the fall of
+       hold, which sets the stored common mode, lands at a different mains
+       phase at each corner. With hold falling 15 degrees before a trough
+       the one-node model gives 89.5 mV at fast_hot, over the 85 mV budget.
+     - serious
+     - The restore deck of the sign-off with the mains phase set from the
+       fall of hold (15 degrees before a trough) gives 79.6 mV, 76.6 mV and
+       83.4 mV at tt, slow_cold and fast_hot on the extracted core, below
+       85 mV. Only this phase was run, not a sweep, and it is not in CI;
+       the headroom is thin only at slow_cold.
+     - Hand run of benches/restore.sp, commit b69d656; row
+       restore_input_cm at the peak-aligned release.
+   * - 39
+     - At 1.32 V and 70 C vr is near 0.6 V, and the charging switch, with
+       its well at vdd, may not bring the floating gate to vr within the
+       first phase, which would weaken the twin element.
+     - serious
+     - At fast_hot on the extracted core vgp and vgn sat 3.5 mV and 4.1 mV
+       above vr at the fall of hold (the common mode that gp carried then),
+       so the charge was complete. The crossing at ss, 1.32 V, 70 C was
+       not run.
+     - Hand run of benches/restore.sp at fast_hot printing vgp, vgn and vr
+       at the fall of hold, commit b69d656.
+   * - 40
+     - A pull-down of a floating gate placed in the VREF p-well would
+       forward bias its source junction and drain the gate in phase 2.
+     - serious if so drawn
+     - xdbp, xdbn and xed have their bulk on vss, each on its own
+       substrate tie outside the island.
+     - LVS of signoff/sasexg_lna.toml (device bulks).
+   * - 41
+     - Inner-node reset switches with their well at vdd would barely
+       conduct at slow_cold and leave the stacks' charge in place.
+     - minor
+     - The reset switches sit in the stacks' own well at VREF, with the
+       source on that well; the review's model gives 7.4 pA with 50 mV
+       across such a switch at slow_cold.
+     - make overload (datasheet, section 5.3); Design Failure Notes,
+       note 6.13.
+   * - 42
+     - When the restore starts again, the charging switch can turn on
+       before the pull-down turns off and briefly connect vr to vss.
+     - minor
+     - Accepted: the overlap lasts only the restore block's edges, and the
+       replica recovers within the first phase.
+     - Rows rst_offset and rst_tail (restore bench) and the drop rows of
+       the ramps bench, every corner.

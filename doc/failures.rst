@@ -512,31 +512,47 @@ recovery figure exists, and the item is listed on signoff/pending
 6.15 Common mode stored at the end of the first phase
 -----------------------------------------------------
 
-At slow_cold a release at a mains peak left the inputs swinging from
+At slow_cold a release at a mains peak leaves the inputs swinging from
 3.7 mV below to 89.1 mV above VREF (restore bench, extracted core, commit
-b521ebb), over the 85 mV with which the LNA pair's top margin holds. The
-first phase's switches store the common mode of the instant at which hold
-falls. With the release at a peak, hold fell 9.5 ms earlier, near the
-opposite trough, so the whole 100 mVpp appeared above VREF. The second
-phase should remove that store, but xf and xe have their gate referred to
-VREF and pass at most UT / R, about 27 pA, once their node is above VREF,
-which moved the inputs by only about 4 mV in 9.5 ms. A store below VREF
-was removed quickly, so the elements also rectified the mains common mode.
+b521ebb, unchanged in 88f0774), over the 85 mV with which the LNA pair's
+top margin holds. The first phase's switches store the common mode of the
+instant at which hold falls. With the release at a peak, hold fell 9.5 ms
+earlier, near the opposite trough, so the whole 100 mVpp appears above
+VREF. The second phase should remove that store, but xf and xe have their
+gate referred to VREF and pass at most UT / R, about 27 pA, once their
+node is above VREF, which moves the inputs by only about 4 mV in 9.5 ms.
+A store below VREF is removed quickly, so the elements also rectify the
+mains common mode. The row restore_input_cm holds the figure and is
+listed on signoff/pending.
 
-Attempt 1: each element became a pair. xf and xe keep their gate on the
-replica voltage and xf2 and xe2, of the same size, have a gate that is
-charged to that voltage in the first phase and then rides on gp or gn
-through a 0.1 pF capacitor, so the pair conducts alike both ways. Both
-devices are twice as long as before, which keeps the pair at 0.82 GOhm to
-0.88 GOhm at Vds = 0 and the restore-state phase margin as it was. With
-0.1 V across it the pair passes 269 pA one way and 673 pA the other at
-tt, where the single element passed 29 pA in saturation
-(kit/settling_element.sp). On the schematic the input common mode after
-the release came to 69.0 mV, 76.4 mV and 56.3 mV at tt, slow_cold and
-fast_hot. The row restore_input_cm now bounds it at 85 mV at every corner.
+Attempt 1 (commit b69d656, withdrawn): each element became a pair. xf and
+xe kept their gate on the replica voltage, and twins of the same size had
+a gate that was charged to that voltage in the first phase (through a
+thick-oxide PMOS gated by a new holdb pin from the restore block) and then
+rode on gp or gn through a 0.1 pF capacitor. The pair conducted alike both
+ways (0.82 GOhm to 0.88 GOhm at Vds = 0, 269 pA and 673 pA with 0.1 V
+either way at tt, kit/settling_element.sp of that commit), and the
+figure came to 68.2 mV, 76.0 mV and 54.6 mV at tt, slow_cold and
+fast_hot (signoff run of commit b69d656, extracted core). Every other row
+of that run was met. But after each release the output drifted. make
+overload at tt (60 s reversal, then rst, extracted core) left 0.18 mV
+after the release, and then both inputs rose by about 3 mV/s and the LNA
+output ran to 250 mV below VREF within 100 s; the single element gives at
+most 2.1 mV over the same 100 s. On the thd bench the same drift raised
+the worst THD of the 30 samples from 0.016 % to 0.155 %, with harmonics
+that fell off as one over their order. With the capacitors' lower plates
+moved from gp and gn to ground (run by hand on the extracted netlists),
+the overload run ended 12.5 mV from VREF and the THD sample at 0.015 %.
+The drift was several times faster with the overload deck's 100 ms steps
+than with the thd bench's 10 us steps, which points at ngspice's current
+tolerance (abstol 1e-13 A) on the teraohm inputs rather than at a device
+current, but that was not settled, so the pairs were taken out and the
+design is back at the single elements of commit 88f0774.
 
-The new devices moved ngspice's timestep failures. With the charging
-switches' well on their source (vr), 19 of the 30 mismatch samples of the
-cmrr bench at tt stopped in the transient operating point on the
-schematic; with the well on vdd, 3 of 30 stopped, and with the switches
-lengthened from 0.5 um to 2 um, none.
+The attempt also met ngspice failures. With the charging switches' well on
+their source, 19 of the 30 cmrr samples at tt stopped in the transient
+operating point on the schematic. A thin-oxide inverter for holdb inside
+the drawn core made the operating-point transient end in NaN on 19 of the
+30 samples of the extracted core and on the core's own gain bench, which
+is why holdb came from the restore block. The next attempt must settle the
+drift first, with the overload deck at a tighter abstol.

@@ -132,15 +132,11 @@ restore path existed the same deck gave -0.745 mV and -0.758 mV.)
 7. Settling element of the restore
 ==================================
 
-Each settling element is a pair of sg13_hv_nmos (w=0.5u, l=16u). One has
-its gate on the replica of twelve units (w=0.5u, l=2u each, diode
-connected, source and body at VREF) fed with 1.2 nA, the other a gate that
-follows the moving end of the pair. The table gives the pair's resistance
-at Vds = 0 and its current with the moving end 0.1 V above and below VREF
-(``kit/settling_element.sp``, ``make kit`` on commit COMMIT_A). The single
-element that the pair replaced (l=8u, gate on the replica) gave 0.86 GOhm,
-0.84 GOhm and 0.91 GOhm and saturated at 29 pA, 27 pA and 32 pA above VREF
-(commit 3a888f8).
+One settling element (sg13_hv_nmos, w=0.5u, l=8u) against its replica of
+twelve units (w=0.5u, l=2u each, diode connected, source and body at
+VREF) fed with 1.2 nA gives the resistances and saturation currents below
+(``kit/settling_element.sp``, ``make kit`` on commit 3a888f8). The
+saturation current is taken with 0.3 V across the element.
 
 .. list-table::
    :header-rows: 1
@@ -151,17 +147,13 @@ element that the pair replaced (l=8u, gate on the replica) gave 0.86 GOhm,
      - slow_cold
      - fast_hot
    * - Resistance at Vds = 0 (GOhm)
+     - 0.86
      - 0.84
-     - 0.82
-     - 0.88
-   * - Current, moving end 0.1 V above VREF (pA)
-     - 269
-     - 326
-     - 205
-   * - Current, moving end 0.1 V below VREF (pA)
-     - 673
-     - 851
-     - 484
+     - 0.91
+   * - Saturation current (pA)
+     - 29
+     - 27
+     - 32
 
 8. Stack current with the loop open
 ===================================

@@ -17,21 +17,15 @@ OUTPUT = os.path.join(ROOT, "build", "gds", "sasexg_lna.gds")
 # Placement offsets follow these sizes only where the code computes them from
 # the table; a new size needs a look at the island.
 RESTORE = {
-    "xsp":  ("nmosHV", 1.0,   0.45,  1),
-    "xsn":  ("nmosHV", 1.0,   0.45,  1),
-    "xso":  ("nmos",   2.0,   0.13,  1),
-    "xf":   ("nmosHV", 0.5,  16.0,   1),
-    "xe":   ("nmosHV", 0.5,  16.0,   1),
-    "xf2":  ("nmosHV", 0.5,  16.0,   1),
-    "xe2":  ("nmosHV", 0.5,  16.0,   1),
-    "xsbp": ("pmosHV", 0.5,   2.0,   1),
-    "xsbn": ("pmosHV", 0.5,   2.0,   1),
-    "xdbp": ("nmosHV", 0.5,   5.0,   1),
-    "xdbn": ("nmosHV", 0.5,   5.0,   1),
-    "xer":  ("nmosHV", 6.0,   2.0,  12),
-    "xeb":  ("pmos",   1.0, 200.0,   1),
-    "xep":  ("pmos",   0.5,   0.5,   1),
-    "xed":  ("nmosHV", 0.5,   5.0,   1),
+    "xsp": ("nmosHV", 1.0,   0.45,  1),
+    "xsn": ("nmosHV", 1.0,   0.45,  1),
+    "xso": ("nmos",   2.0,   0.13,  1),
+    "xf":  ("nmosHV", 0.5,   8.0,   1),
+    "xe":  ("nmosHV", 0.5,   8.0,   1),
+    "xer": ("nmosHV", 6.0,   2.0,  12),
+    "xeb": ("pmos",   1.0, 200.0,   1),
+    "xep": ("pmos",   0.5,   0.5,   1),
+    "xed": ("nmosHV", 0.5,   5.0,   1),
 }
 
 layout = db.Layout()
@@ -348,61 +342,49 @@ stack("m2", "m3", -95.0, RESET_LEFT[1])
 
 
 # -----------------------------------------------------------------------------
-# Restore switches and settling elements, one isolated p-well at vref
+# Restore switches and settling element, one isolated p-well at vref
 # -----------------------------------------------------------------------------
-# Two element rows on each side, xf and xe at BASE with xf2 and xe2 above.
-# The gp half left of x = 0 mirrors the gn half.
 
-_, _, ELEMENT_L, _ = RESTORE["xf"]
-ISLAND      = (-28.0, -52.0, 28.0, -30.0)
-BASE        = -42.0
-UPPER_ROW   = BASE + 3.0
-DROP_LINE   = UPPER_ROW + 2.6
-ELEMENT_X   = 2.0 + 0.3 + ELEMENT_L + 0.38  # outer edge; inner edges 2 um off the axis
-HOLD_COLUMN = 22.3
-VREF_X      = 23.6
-SO_X, SO_Y  = 108.0, -59.0
+ISLAND = (-24.0, -52.0, 24.0, -30.0)
+BASE = -42.0
+SO_X, SO_Y = 108.0, -59.0
 ring("nwell", *ISLAND, 2.0)
 box("nbl", ISLAND[0] + 0.4, ISLAND[1] + 0.4, ISLAND[2] - 0.4, ISLAND[3] - 0.4)
 tap_ring(ISLAND[0] + 0.5, ISLAND[1] + 0.5, ISLAND[2] - 0.5, ISLAND[3] - 0.5)
-box("tgo", ISLAND[0] + 3.0, -49.0, ISLAND[2] - 3.0, -33.0)
-tap(-VREF_X - 0.4, BASE - 1.3, VREF_X + 0.4, BASE - 0.5)
+box("tgo", -21.0, -49.0, 21.0, -33.0)
+tap(-20.0, BASE - 1.3, 20.0, BASE - 0.5)
 
 
-def hv_nmos(key, x, mirror, y=BASE):
+def hv_nmos(key, x, mirror):
     _, width, length, fingers = RESTORE[key]
-    restore_device(key, x, y, mirror)
+    restore_device(key, x, BASE, mirror)
     sign = -1 if mirror else 1
     pitch = length + 0.38
     strips = [x + sign * (0.15 + pitch * k) for k in range(fingers + 1)]
     first, last = x + sign * 0.34, x + sign * (0.34 + pitch * (fingers - 1) + length)
-    top_y = y + width / fingers
+    top_y = BASE + width / fingers
     gate_bar(min(first, last), max(first, last), top_y + 0.18)
     return strips, top_y
 
 
 for mirror in (False, True):
     sign = 1 if mirror else -1
-    strips, top_y = hv_nmos("xsn" if mirror else "xsp", sign * 20.6, mirror)
+    strips, top_y = hv_nmos("xsn" if mirror else "xsp", sign * 16.13, mirror)
     source, drain = strips
     box("m1", source - 0.08, BASE - 0.5, source + 0.08, BASE)
     strip_via(drain, BASE + 0.2, BASE + 0.8)
+    wire("m2", 0.3, (sign * DROP, -39.0), (drain, -39.0), (drain, BASE + 0.5))
+    stack("m2", "m4", sign * DROP, -39.0)
     gate_x = (strips[0] + strips[1]) / 2
-    wire("m1", 0.3, (gate_x, top_y + 0.4), (sign * HOLD_COLUMN, top_y + 0.4))
-    stack("m1", "m3", sign * HOLD_COLUMN, top_y + 0.4)
-    wire("m3", 0.6, (sign * HOLD_COLUMN, top_y + 0.4), (sign * HOLD_COLUMN, -60.0))
-    stack("m3", "m5", sign * HOLD_COLUMN, -60.0)
-
-    # upper row, strips joined to the lower row
-    outer, inner = hv_nmos("xe2" if mirror else "xf2", sign * ELEMENT_X, mirror, UPPER_ROW)[0]
-    strip_via(outer, UPPER_ROW + 0.1, UPPER_ROW + 0.4)
-    box("m1", inner - 0.08, BASE + 0.5, inner + 0.08, UPPER_ROW)
+    wire("m1", 0.3, (gate_x, top_y + 0.4), (sign * 18.5, top_y + 0.4))
+    stack("m1", "m3", sign * 18.5, top_y + 0.4)
+    wire("m3", 0.6, (sign * 18.5, top_y + 0.4), (sign * 18.5, -60.0))
+    stack("m3", "m5", sign * 18.5, -60.0)
 
     # settling element: gp to vref, gn to fb
-    strips, top_y = hv_nmos("xe" if mirror else "xf", sign * ELEMENT_X, mirror)
+    strips, top_y = hv_nmos("xe" if mirror else "xf", sign * 12.5, mirror)
     strip_via(strips[0], BASE + 0.1, BASE + 0.4)
-    wire("m2", 0.3, (drain, BASE + 0.25), (strips[0], BASE + 0.25), (strips[0], DROP_LINE), (sign * DROP, DROP_LINE))
-    stack("m2", "m4", sign * DROP, DROP_LINE)
+    wire("m2", 0.3, (strips[0], BASE + 0.25), (sign * (16.13 - 0.98), BASE + 0.25))
     if mirror:
         strip_via(strips[-1], BASE + 0.1, BASE + 0.4)
         stack("m2", "m3", strips[-1], -44.5)
@@ -410,13 +392,9 @@ for mirror in (False, True):
         wire("m3", 0.6, (strips[-1], -44.5), (4.0, -44.5), (4.0, -17.0), (xc(COLUMNS // 2 + 1), -17.0))
     else:
         box("m1", strips[-1] - 0.08, BASE - 0.5, strips[-1] + 0.08, BASE)
-wire("m5", 0.6, (-HOLD_COLUMN, -60.0), (SO_X + 0.405, -60.0))
+wire("m5", 0.6, (-18.5, -60.0), (SO_X + 0.405, -60.0))
 label("hold", "m5", 0.0, -60.0)
-
-# vg across the axis on Metal2, clear of the inner strips
-for x in (-3.2, 3.2):
-    cuts("via1", x - 0.15, BASE + 0.75, x + 0.15, BASE + 1.05, 0.19, 0.22, 0.0)
-wire("m2", 0.3, (-3.2, BASE + 0.9), (3.2, BASE + 0.9))
+wire("m1", 0.3, (-4.3, BASE + 0.9), (4.3, BASE + 0.9))
 wire("m1", 0.3, (7.5, BASE + 0.9), (7.5, BASE + 1.8))
 stack("m1", "m3", 7.5, BASE + 1.8)
 wire("m3", 0.6, (7.5, BASE + 1.8), (7.5, -63.5))
@@ -440,80 +418,8 @@ stack("m1", "m3", -7.5, REPLICA - 1.3)
 wire("m3", 0.6, (-7.5, REPLICA - 1.3), (-7.5, -62.0), (-112.85, -62.0))
 
 # island taps: ptap to vref, ring to vdd
-stack("m1", "m3", -VREF_X, BASE - 0.9)
-wire("m3", 0.6, (-VREF_X, BASE - 0.9), (-VREF_X, -28.0), (-80.0, -28.0), (-80.0, -23.6))
-
-
-# -----------------------------------------------------------------------------
-# Floating gates of xf2 and xe2
-# -----------------------------------------------------------------------------
-# Each capacitor sits over its element rows, and the charging switch (in a
-# well tied to the island's ring) and the pull-down sit just outside. vgp and
-# vgn float in phase 2, so they are kept short and clear of the hold, holdb
-# and release lines.
-
-_, _, CHARGE_L, _ = RESTORE["xsbp"]
-_, _, PULL_L, _ = RESTORE["xdbp"]
-FLOAT_CAP   = (9.0, 17.0, -39.0)  # inner and outer edge, bottom
-FLOAT_GATE  = UPPER_ROW + 0.9
-FLOAT_DRAIN = 36.0                # drains of both switches
-CHARGE_Y    = -41.0
-PULL_Y      = -35.0
-HOLDB_Y     = -53.0
-
-for mirror in (False, True):
-    sign = 1 if mirror else -1
-
-    # capacitor: the kit lists the top plate first, so gp takes it
-    inner, outer, bottom = FLOAT_CAP
-    pcell("cmim", {"w": "8u", "l": "8u"}, min(sign * inner, sign * outer), bottom)
-    stack("m1", "m5", sign * 13.0, FLOAT_GATE)
-    wire("m4", 0.6, (sign * DROP, -34.0), (sign * 5.5, -34.0))
-    stack("m4", "tm1", sign * 5.5, -34.0)
-    box("tm1", sign * 5.5, -35.0, sign * (inner + 1.0), -33.0)
-
-    # gate out of the island
-    wire("m1", 0.3, (sign * (ELEMENT_X - 0.5), FLOAT_GATE), (sign * 21.0, FLOAT_GATE))
-    stack("m1", "m2", sign * 21.0, FLOAT_GATE)
-    wire("m2", 0.3, (sign * 21.0, FLOAT_GATE), (sign * FLOAT_DRAIN, FLOAT_GATE))
-
-    # charging switch, source on vr from the replica's gate bar
-    source = sign * (FLOAT_DRAIN - CHARGE_L - 0.38)
-    gate_ends = sign * (FLOAT_DRAIN - 0.19), sign * (FLOAT_DRAIN - CHARGE_L - 0.19)
-    restore_device("xsbn" if mirror else "xsbp", sign * (FLOAT_DRAIN + 0.15), CHARGE_Y, mirror)
-    box("nwell", sign * 32.0, -45.8, sign * 38.0, -39.5)
-    box("tgo", sign * 32.0, -45.8, sign * 38.0, -39.5)
-    tap(sign * 33.0, -45.1, sign * 36.5, -44.3, p_type=False)
-    wire("m1", 0.6, (sign * 33.0, -44.7), (sign * 27.1, -44.7))
-    gate_bar(min(gate_ends), max(gate_ends), CHARGE_Y - 0.62)
-    strip_via(source, CHARGE_Y + 0.1, CHARGE_Y + 0.4)
-    stack("m1", "m2", sign * 13.0, REPLICA - 0.4)
-    wire("m2", 0.3, (sign * 13.0, REPLICA - 0.4), (source, REPLICA - 0.4), (source, CHARGE_Y + 0.25))
-    wire("m1", 0.3, (gate_ends[0], CHARGE_Y - 0.4), (sign * 38.8, CHARGE_Y - 0.4))
-    stack("m1", "m2", sign * 38.8, CHARGE_Y - 0.4)
-    wire("m2", 0.3, (sign * 38.8, CHARGE_Y - 0.4), (sign * 38.8, HOLDB_Y))
-
-    # pull-down, source on its own tie, vss from the pair's guard ring
-    pull_x = sign * (FLOAT_DRAIN + PULL_L + 0.53)
-    gate_ends = pull_x - sign * 0.34, pull_x - sign * (PULL_L + 0.34)
-    restore_device("xdbn" if mirror else "xdbp", pull_x, PULL_Y, mirror)
-    gate_bar(min(gate_ends), max(gate_ends), PULL_Y + 0.68)
-    stack("m1", "m2", sign * 38.7, PULL_Y + 0.9)
-    wire("m2", 0.3, (sign * 38.7, PULL_Y + 0.9), (sign * 38.7, RESET_LEFT[1]))
-    tap(sign * 42.2, PULL_Y - 0.6, sign * 43.6, PULL_Y + 1.6)
-    box("m1", pull_x - sign * 0.23, PULL_Y, sign * 42.2, PULL_Y + 0.5)
-    stack("m1", "m4", sign * 42.9, PULL_Y + 0.5)
-    wire("m4", 0.6, (sign * 42.9, PULL_Y + 0.5), (sign * 42.9, -65.1))
-    stack("m1", "m4", sign * 42.9, -65.1)
-
-    # drains of both switches on one column
-    strip_via(sign * FLOAT_DRAIN, PULL_Y + 0.1, PULL_Y + 0.4)
-    strip_via(sign * FLOAT_DRAIN, CHARGE_Y + 0.1, CHARGE_Y + 0.4)
-    wire("m2", 0.3, (sign * FLOAT_DRAIN, PULL_Y + 0.25), (sign * FLOAT_DRAIN, CHARGE_Y + 0.25))
-
-# holdb from the restore block
-wire("m2", 0.3, (-38.8, HOLDB_Y), (38.8, HOLDB_Y))
-label("holdb", "m2", 0.0, HOLDB_Y)
+stack("m1", "m3", -19.6, BASE - 0.9)
+wire("m3", 0.6, (-19.6, BASE - 0.9), (-19.6, -28.0), (-80.0, -28.0), (-80.0, -23.6))
 
 
 # -----------------------------------------------------------------------------
@@ -753,10 +659,8 @@ wire("m1", 0.3, (SO_X + 0.405, SO_Y + 2.4), (SO_X + 0.405, -55.5))
 stack("m1", "m5", SO_X + 0.405, -55.5)
 wire("m5", 0.6, (SO_X + 0.405, -55.5), (SO_X + 0.405, -60.0))
 strip_via(SO_X + 0.15, SO_Y + 0.3, SO_Y + 1.7)
-stack("m1", "m3", VREF_X, BASE - 0.9)
-wire("m3", 0.6, (VREF_X, BASE - 0.9), (VREF_X, -48.0), (SO_X - 1.0, -48.0))
-stack("m2", "m3", SO_X - 1.0, -48.0)
-wire("m2", 0.3, (SO_X - 1.0, -48.0), (SO_X - 1.0, SO_Y + 1.0), (SO_X + 0.15, SO_Y + 1.0))
+stack("m1", "m2", 19.6, BASE - 0.9)
+wire("m2", 0.3, (19.6, BASE - 0.9), (SO_X - 1.0, BASE - 0.9), (SO_X - 1.0, SO_Y + 1.0), (SO_X + 0.15, SO_Y + 1.0))
 strip_via(SO_X + 0.66, SO_Y + 0.3, SO_Y + 1.7)
 wire("m2", 0.3, (SO_X + 0.66, SO_Y + 1.0), (SO_X + 0.66, -61.0), (110.5, -61.0))
 stack("m2", "m5", 110.5, -61.0)
