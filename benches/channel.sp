@@ -34,8 +34,14 @@ if op_slow
 else
   optran 0 0 0 20u 25m 1u
 end
-tran 10u 100m
+tran 10u 60m
 let vind = v(sp) - v(sn)
 write channel.raw time v(out) vind
+
+* output offsets where the operating point left them, 25 ms after power-on
+let lna_offset_mv = abs(v(xdut.lna_out)[0] - v(vref)[0]) * 1e3
+echo "lna_offset_mv = $&lna_offset_mv"
+let out_offset_mv = abs(v(out)[0] - v(vref)[0]) * 1e3
+echo "out_offset_mv = $&out_offset_mv"
 .endc
 .end

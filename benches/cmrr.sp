@@ -27,18 +27,11 @@ set num_threads=1
 * supplies ramped in 1 us and the input network starting at its nodeset
 * (VREF). Both restore phases run inside it. The tight tolerances and the
 * supply ramp keep the transient from failing on some mismatch samples.
-* The LNA output keeps the offset that the release leaves, which the
-* pseudo-resistors remove with a time constant near 80 s.
 if op_slow
   optran 0 0 0 10u 25m 1u
 else
   optran 0 0 0 20u 25m 1u
 end
-op
-let lna_offset = abs(v(xdut.lna_out) - v(vref)) * 1e3
-echo "lna_offset_mv = $&lna_offset"
-let out_offset = abs(v(out) - v(vref)) * 1e3
-echo "out_offset_mv = $&out_offset"
 
 * differential at the mains frequency
 ac lin 1 50 50

@@ -8,6 +8,7 @@ sasexg restore bench
 
 .param ramp_us = 1
 .csparam ramp_end = {(1 + ramp_us) * 1u}
+.csparam long_ramp = {ramp_us > 1 ? 1 : 0}
 .csparam half_vdd = {vdd / 2}
 .csparam vref_v   = {vref}
 .csparam fmains_hz = {fmains}
@@ -38,6 +39,13 @@ save v(vdd) v(xdut.hold) v(xdut.release) v(xdut.lna_out) v(out) v(cm) v(xdut.xln
 * first pass finds the power-on release
 tran 2u 16m
 meas tran release_first when v(xdut.release)=$&half_vdd rise=1
+
+* A slow ramp is judged on its release alone, so its run ends here.
+if long_ramp
+  let release_after_ramp_us = (release_first - ramp_end) * 1e6
+  echo "release_after_ramp_us = $&release_after_ramp_us"
+  quit
+end
 
 * Second pass with the mains phase set so that its peak falls on the release,
 * where the inputs store the most common mode.

@@ -556,3 +556,42 @@ the drawn core made the operating-point transient end in NaN on 19 of the
 30 samples of the extracted core and on the core's own gain bench, which
 is why holdb came from the restore block. The next attempt must settle the
 drift first, with the overload deck at a tighter abstol.
+
+7. Behavioural model
+====================
+
+7.1 Midband gain taken where the phase crosses zero
+---------------------------------------------------
+
+The first cut of the model bench took the model's midband gain where the
+phase of the channel's transfer crosses zero, near 3 Hz at fast_hot. The
+transfer is not flat there. The feedback stack's inner nodes make its
+impedance fall with frequency, which lifts the gain by 0.45 dB near 1 Hz
+and lets it settle only above about 10 Hz. The model then read 40.11 dB at
+100 Hz against the transistors' 39.93 dB, an error of 0.18 dB (model bench
+at fast_hot, first cut, working tree on top of commit d4c9322). The gain
+is now taken at 100 Hz, where the gain row reads it, and divided by the
+model's own high-pass and pole pair there, so the tone through the model
+gives the transistors' 100 Hz gain. The remaining difference between the
+model's transfer and the transistors' from 1 Hz to 1 kHz is printed as
+model.band_error_db (0.48 dB at fast_hot, at the bump near 1 Hz).
+
+7.2 Noise density steeper than 1/f
+----------------------------------
+
+A white floor plus K / f, fitted to the input-referred density from 1 Hz
+to 1 kHz, integrated to 2.56 uVrms at fast_hot, while the density itself
+integrates to 2.80 uVrms. Below about 10 Hz the pseudo-resistors' noise,
+shaped by the high-pass, makes the density fall faster than 1/f, and the
+fit was 40 % low at 1 Hz. The model's coloured part is now K / f^a, with
+the exponent fitted on a grid from 0.5 to 1.9 (1.28 at fast_hot, within
+1 % of the density over the band), and its generator weights each
+first-order section by f_k^(1 - a).
+
+7.3 Verilator loses a loop count after break
+--------------------------------------------
+
+The first testbench read the stimulus in a while loop left by break. In
+Verilator 5.046 the step count printed after the loop was 0 although every
+step ran and the response matched Icarus, so the loop now tests the value
+that $fscanf returns and has no break.

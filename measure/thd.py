@@ -44,6 +44,20 @@ def harmonics(time, signal, fundamental, periods, count=9, samples_per_period=40
     return np.hypot(fit[1::2], fit[2::2])
 
 
+def tone_harmonics(time, signal, fundamental, base, periods, count=9):
+    """Harmonics of a tone fitted over whole periods of a base that divides it.
+
+    With a 50 Hz base under a 100 Hz tone, the mains and its odd harmonics
+    get their own terms in the fit and stay out of the tone's harmonics.
+    """
+    base = fundamental if base is None else base
+    ratio = fundamental / base
+    if base <= 0 or ratio < 1 or abs(ratio - round(ratio)) > 1e-9:
+        raise RecordError(f"the tone at {fundamental:g} Hz is no harmonic of the base at {base:g} Hz")
+    ratio = int(round(ratio))
+    return harmonics(time, signal, base, periods, ratio * count)[ratio - 1::ratio]
+
+
 def thd_percent(amplitudes):
     if not amplitudes[0] > 0:
         raise RecordError("no fundamental")
@@ -56,7 +70,9 @@ def main(argv=None):
     parser.add_argument("--signal", default="v(out)")
     parser.add_argument("--reference", default=None, help="vector subtracted from the signal (VREF)")
     parser.add_argument("--fundamental", type=float, default=100.0)
-    parser.add_argument("--periods", type=int, default=4)
+    parser.add_argument("--base", type=float, default=None,
+                        help="frequency whose whole periods are fitted, a fraction of the fundamental (50 Hz mains)")
+    parser.add_argument("--periods", type=int, default=4, help="whole periods of the base")
     parser.add_argument("--count", type=int, default=9)
     parser.add_argument("--name", default="thd_pct")
     arguments = parser.parse_args(argv)
@@ -67,7 +83,8 @@ def main(argv=None):
         signal = np.real(raw.vector(plots, arguments.signal.lower()))
         if arguments.reference:
             signal = signal - np.real(raw.vector(plots, arguments.reference.lower()))
-        amplitudes = harmonics(time, signal, arguments.fundamental, arguments.periods, arguments.count)
+        amplitudes = tone_harmonics(time, signal, arguments.fundamental, arguments.base, arguments.periods,
+                                    arguments.count)
         value = thd_percent(amplitudes)
     except (raw.RawError, RecordError) as error:
         print(f"thd: {error}", file=sys.stderr)

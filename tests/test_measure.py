@@ -82,7 +82,6 @@ def test_input_referred_divides_by_gain(tmp_path):
     assert values["input_uvrms"] == pytest.approx(2e-6 * math.sqrt(999) / 100 * 1e6, rel=1e-6)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_resistor_noise_from_ngspice(tmp_path):
     shutil.copy(CASES / "resistor_noise.sp", tmp_path)
     done = subprocess.run(["ngspice", "-b", "resistor_noise.sp"], cwd=tmp_path, capture_output=True, text=True)
@@ -111,6 +110,23 @@ def test_uneven_steps_and_several_harmonics(tmp_path):
     amplitudes = thd.harmonics(raw.vector(plots, "time"), raw.vector(plots, "v(out)"), 100.0, 4)
     assert amplitudes[0] == pytest.approx(0.1, rel=1e-3)
     assert thd.thd_percent(amplitudes) == pytest.approx(100 * math.hypot(0.002, 0.001) / 0.1, rel=1e-2)
+
+
+def test_tone_under_mains_reads_its_own_harmonics(tmp_path):
+    path = tmp_path / "tone.raw"
+    rawcases.tone_case(path, [(2, 0.125, 0.2), (6, 0.00125, 1.1), (1, 0.01, 0.3), (3, 0.004, -0.5)],
+                       fundamental=50.0, periods=4)
+    result = run("thd", path, "--fundamental", "100", "--base", "50", "--periods", "2")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["thd_pct"] == pytest.approx(1.0, abs=1e-4)
+    assert figures(result.stdout)["fundamental_mv"] == pytest.approx(125.0, rel=1e-6)
+
+
+def test_tone_off_the_base_fails(tmp_path):
+    path = tmp_path / "tone.raw"
+    rawcases.tone_case(path, [(2, 0.125, 0.2)], fundamental=50.0, periods=4)
+    result = run("thd", path, "--fundamental", "100", "--base", "30")
+    assert result.returncode != 0 and "harmonic" in result.stderr
 
 
 def test_short_record_fails(tmp_path):
