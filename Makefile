@@ -7,7 +7,7 @@ CORNER  ?= tt
 BENCH   ?= channel
 PYTHON  ?= python3
 
-.PHONY: all generate test sim signoff check pending kit powerup crossings overload recovery plots clean
+.PHONY: all generate test sim model signoff check pending kit powerup crossings overload recovery datasheet ecg plots clean
 
 all: generate
 
@@ -29,8 +29,12 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner
-sim: generate
+sim: generate layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the model bench at one corner: block decks, then Icarus and Verilator
+model: generate layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # the whole sign-off of every configuration, then the open items
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -81,6 +85,55 @@ recovery: generate layout
 	@for corner in fast_hot tt slow_cold; do \
 	  signoff sim signoff/extra/sasexg_extra.toml recovery --corner $$corner | grep "^recovery" || exit 1; \
 	done
+
+# datasheet figures that no limit bounds, at the three corners, outside CI
+# Every run goes on after a failure, and the target fails at the end.
+DATASHEET_BENCHES := psrr slew swing ota_sizing
+DATASHEET_CORNERS := tt slow_cold fast_hot
+datasheet: generate layout
+	@status=0; for bench in $(DATASHEET_BENCHES); do for corner in $(DATASHEET_CORNERS); do \
+	  out=$$(/usr/bin/time -f "$$bench $$corner: user_s=%U system_s=%S" \
+	    signoff sim signoff/extra/sasexg_extra.toml $$bench --corner $$corner 2>&1) || status=1; \
+	  echo "$$out" | grep "^$$bench"; \
+	done; done; exit $$status
+
+# synthetic ECG through the model at three corners and its first second
+# through the transistors at tt, outside CI (needs matplotlib)
+# Every corner goes on after a failure, and the target fails at the end.
+ECG_CORNERS := tt slow_cold fast_hot
+ECG_SOURCE  ?= model, make ecg, working tree on top of commit $(shell git rev-parse --short HEAD)
+ECG_RUN     := build/signoff/sasexg_extra.sim.ecg/spec/ecg/tt
+ECG_MODEL   := build/signoff/sasexg.sim.model/spec/model
+
+ecg: generate layout build/ecg/transistors/ecg.raw
+	@status=0; for corner in $(ECG_CORNERS); do \
+	  echo "== model bench $$corner"; rm -rf build/ecg/$$corner; mkdir -p build/ecg/$$corner; \
+	  signoff sim $(CONFIG) model --corner $$corner > build/ecg/model_$$corner.log 2>&1 || status=1; \
+	  grep "^row" build/ecg/model_$$corner.log; \
+	  cp $(ECG_MODEL)/$$corner/include/sasexg_params.svh build/ecg/$$corner/ || status=1; \
+	done; \
+	echo "== synthetic ECG"; \
+	$(PYTHON) model/ecg.py transistors build/ecg/transistors/ecg.raw --log build/ecg/transistors/run.log \
+	  > build/ecg/transistors/figures.log || status=1; \
+	$(PYTHON) tools/run_ecg.py build/ecg --transistors build/ecg/transistors/figures.log \
+	  --plot doc/plots/ecg.png --source "$(ECG_SOURCE)" || status=1; \
+	exit $$status
+
+# The transistors' second takes about half an hour of CPU, so it runs again
+# only when the deck, the record, the cells or the drawn core change.
+build/ecg/transistors/ecg.raw: benches/ecg.sp build/ecg/ecg_1s.txt cells/*.spice benches/sasexg_params.spice \
+                               benches/sasexg_nodeset.spice build/gds/sasexg_lna.gds
+	signoff sim signoff/extra/sasexg_extra.toml ecg --corner tt > build/ecg/transistors.log 2>&1 || \
+	  { tail -3 build/ecg/transistors.log; exit 1; }
+	mkdir -p $(@D)
+	cp $(ECG_RUN)/run.log $(ECG_RUN)/post.log $(@D)/
+	cp $(ECG_RUN)/ecg.raw $@
+
+# The record is replaced only when its content changes, to keep the run above.
+build/ecg/ecg_1s.txt: model/ecg.py
+	@mkdir -p $(@D)
+	$(PYTHON) model/ecg.py pwl $@.new --seconds 1
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
 
 # datasheet curves from the last sign-off run, outside CI (needs matplotlib)
 SOURCE ?= schematic, signoff run of commit $(shell git rev-parse --short HEAD)

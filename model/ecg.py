@@ -46,7 +46,7 @@ SKIP_S           = 2.0
 BASELINE_LAST_S  = 2.0
 REFRACTORY_S     = 0.25
 SMOOTH_S         = 2e-3
-PR_WINDOW_S      = (-0.13, -0.08)
+BASELINE_WINDOWS = ((-0.13, -0.08), (0.08, 0.13))
 PEAK_OVER_SPREAD = 10.0
 RR_RANGE_S       = (0.3, 2.0)
 NOMINAL_GAIN     = 100.0
@@ -112,17 +112,16 @@ def _checked(values, step, skip):
 
 
 def r_peaks(values, step=STEP_S, skip=SKIP_S):
-    """Indices of the R peaks after skip, and each peak's height over its PR segment."""
+    """Indices of the R peaks after skip, and each peak's height over its local baseline."""
     values, start = _checked(values, step, skip)
 
     # The mains tone is taken out, and a short moving average keeps the
     # output's noise from lifting the peaks. The average lowers a 10 ms wide
     # R wave by under 0.2 %, the same at both ends.
-    phase = 2 * math.pi * MAINS_HZ * np.arange(values.size) * step
-    tone = mains_phasor(values, step, skip)
-    values = values - tone.real * np.cos(phase) + tone.imag * np.sin(phase)
+    values = without_mains(values, step, skip)
     width = max(1, int(round(SMOOTH_S / step)))
-    values = np.convolve(values, np.ones(width) / width, mode="same")
+    padded = np.pad(values, (width // 2, width - 1 - width // 2), mode="edge")
+    values = np.convolve(padded, np.ones(width) / width, mode="valid")
 
     # stand-out test on the record without its drift
     body = values[start:]
@@ -137,12 +136,13 @@ def r_peaks(values, step=STEP_S, skip=SKIP_S):
     groups = np.split(above, np.flatnonzero(np.diff(above) > REFRACTORY_S / step) + 1)
     peaks = np.array([start + group[np.argmax(height[group])] for group in groups])
 
-    # local baseline, the PR segment ahead of each peak
-    first, last = (int(round(edge / step)) for edge in PR_WINDOW_S)
-    peaks = peaks[peaks + first >= 0]
+    # local baseline, midway between the PR and ST segments, so that a drift cancels
+    windows = [(int(round(first / step)), int(round(last / step))) for first, last in BASELINE_WINDOWS]
+    peaks = peaks[(peaks + windows[0][0] >= 0) & (peaks + windows[-1][1] <= values.size)]
     if peaks.size == 0:
-        raise RecordError("no R peak has its PR segment inside the record")
-    heights = np.array([values[peak] - np.median(values[peak + first:peak + last]) for peak in peaks])
+        raise RecordError("no R peak has its PR and ST segments inside the record")
+    heights = np.array([values[peak] - np.mean([np.median(values[peak + first:peak + last])
+                                                for first, last in windows]) for peak in peaks])
     if peaks.size > 1:
         intervals = np.diff(peaks) * step
         if intervals.min() < RR_RANGE_S[0] or intervals.max() > RR_RANGE_S[1]:
@@ -151,7 +151,7 @@ def r_peaks(values, step=STEP_S, skip=SKIP_S):
 
 
 def r_amplitude(values, step=STEP_S, skip=SKIP_S):
-    """Mean R peak over its PR segment, in the record's unit."""
+    """Mean R peak over its local baseline, in the record's unit."""
     return float(np.mean(r_peaks(values, step, skip)[1]))
 
 
@@ -169,6 +169,14 @@ def mains_phasor(values, step=STEP_S, skip=SKIP_S):
     return complex(solution[0], -solution[1])
 
 
+def without_mains(values, step=STEP_S, skip=SKIP_S):
+    """The record less the mains tone fitted after skip."""
+    values = np.asarray(values, dtype=float)
+    phase = 2 * math.pi * MAINS_HZ * np.arange(values.size) * step
+    tone = mains_phasor(values, step, skip)
+    return values - tone.real * np.cos(phase) + tone.imag * np.sin(phase)
+
+
 def channel_figures(output, source, step=STEP_S, skip=SKIP_S, last=BASELINE_LAST_S, vref=VREF):
     """R ratio, mains residue at the input and output baseline of one output record."""
     output, source = np.asarray(output, dtype=float), np.asarray(source, dtype=float)
@@ -184,7 +192,7 @@ def channel_figures(output, source, step=STEP_S, skip=SKIP_S, last=BASELINE_LAST
     return {
         "r_ratio":          gain / NOMINAL_GAIN,
         "mains_residue_uv": residue * 1e6,
-        "baseline_mv":      (float(np.median(output[-tail:])) - vref) * 1e3,
+        "baseline_mv":      (float(np.median(without_mains(output, step, skip)[-tail:])) - vref) * 1e3,
     }
 
 
@@ -239,7 +247,7 @@ def main(argv=None):
         figures = transistor_figures(arguments.raw)
         if arguments.log:
             figures |= ngspice_seconds(arguments.log)
-    except (RecordError, raw.RawError) as error:
+    except (RecordError, raw.RawError, OSError) as error:
         print(f"ecg: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

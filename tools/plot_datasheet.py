@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import raw  # noqa: E402
+from measure.thd import RecordError, harmonics  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
@@ -64,6 +65,24 @@ def noise_plot(run, folder, source):
     save(plot, folder / "noise.png", source)
 
 
+def thd_plot(run, folder, source):
+    plot, axes = figure()
+    orders = np.arange(1, 10)
+    for offset, corner in zip((-0.25, 0.0, 0.25), CORNERS):
+        plots = raw.read(run / "thd" / corner / "thd.raw")
+        time = np.real(raw.vector(plots, "time"))
+        signal = np.real(raw.vector(plots, "v(out)") - raw.vector(plots, "v(vref)"))
+        amplitudes = harmonics(time, signal, 100.0, 4, len(orders))
+        level = 20 * np.log10(amplitudes / amplitudes[0])
+        axes.bar(orders * 100 + offset * 100, level + 160, width=22, bottom=-160, label=corner)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Harmonic over fundamental (dB)")
+    axes.set_xticks(orders * 100)
+    axes.set_ylim(-160, 5)
+    axes.legend(loc="upper right")
+    save(plot, folder / "thd.png", source)
+
+
 def restore_plot(run, folder, source):
     path = run / "restore" / "tt" / "restore.raw"
     plots = raw.read(path)
@@ -90,8 +109,9 @@ def main(argv=None):
     try:
         gain_plot(arguments.run, arguments.folder, arguments.source)
         noise_plot(arguments.run, arguments.folder, arguments.source)
+        thd_plot(arguments.run, arguments.folder, arguments.source)
         restore_plot(arguments.run, arguments.folder, arguments.source)
-    except raw.RawError as error:
+    except (raw.RawError, RecordError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
     return 0
