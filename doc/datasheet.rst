@@ -12,15 +12,18 @@ reference biases every block from one PMOS gate line (vbp), and a
 unity-gain buffer drives a 5 pF ADC sampling capacitor. A two-phase
 restore, started at power-up and by the rst pin, first clamps the LNA at
 VREF and then lets its loop settle to the OTA offset alone, so the output
-starts within a few millivolts of VREF. The channel has no digital logic.
+starts within a few millivolts of VREF. The channel has no digital logic:
+rst drives a transistor-level timer, so the channel has no logic bench,
+reset test or OpenROAD flow.
 
 The LNA core (OTA, capacitor array, pseudo-resistors and restore devices)
 is drawn, and every channel figure below comes from simulations of its
 extracted layout (capacitance only) with the reference, the restore block
-and the driver as schematics. Figures are from ``signoff run
-signoff/sasexg.toml`` of commit b521ebb (the CI run on a clean clone)
-unless stated. The behavioural
-model is not built yet.
+and the driver as schematics. Figures are from ``signoff run --release
+signoff/sasexg.toml`` of commit 6b67c33 unless stated. A real-number
+SystemVerilog model of the channel, with its parameters taken from
+simulations of the blocks at each corner, runs in Icarus Verilog and
+Verilator (section 8).
 
 2. Pins
 =======
@@ -146,8 +149,8 @@ tt.
      - 0.050
      - at most 1
      - %
-   * - THD, worst of 30 samples
-     - 0.016
+   * - THD, worst of 30 samples, under 100 mVpp of mains common mode
+     - 0.017
      -
      -
      - at most 1
@@ -188,11 +191,19 @@ tt.
      -
      - 39.5 to 40.5
      - dB
+   * - Model gain at 100 Hz against the transistors
+     - 0.0002
+     - 0.0002
+     - 0.0003
+     - at most 0.3
+     - dB
 
 The stretch rows are met for noise (at most 3 uVrms) and missed for CMRR
-(at least 90 dB, every sample below, best 89.98 dB). The model's agreement
-with the transistors is not measured, because the model is not built
-yet.
+(at least 90 dB, every sample below, best 89.98 dB). The worst-sample THD
+is read from the channel bench's record, which also carries the mains
+common mode, over whole mains periods. The model's gain comes from the
+tone of the channel bench through the model in Icarus and in Verilator,
+whose records are identical (section 8).
 
 The ac bench prints the headroom margins at the end of its operating
 point. The table gives them with 85 mV of common mode on the LNA inputs
@@ -248,10 +259,78 @@ elements that conduct alike both ways, brought it to 76.0 mV but made the
 output drift after each release, and was withdrawn (Design Failure Notes,
 note 6.15).
 
-5. Restore and power-up
+5. Typical performance
+======================
+
+The figures in this section have no limit in the specification. Each
+comes from its own bench at the three corners, run by ``make datasheet``
+on the working tree on top of commit 3c039ee, whose circuit is the one
+signed off here. The benches, their conditions and every run are in the
+document Datasheet Figures Without Limits. PSRR, swing and the 1 % THD
+point are from the channel with the extracted LNA core. The slew rate is
+from the driver alone (schematic), because the channel's own band limits
+any in-band signal to a small fraction of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 8
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - PSRR at 50 Hz, vdd to out
+     - 100.0
+     - 86.7
+     - 115.3
+     - dB
+   * - PSRR at 1 kHz
+     - 85.9
+     - 77.9
+     - 89.8
+     - dB
+   * - Slew rate at out into 5 pF, rising, 10 % to 90 %
+     - 0.75
+     - 0.57
+     - 1.02
+     - V/us
+   * - Slew rate, falling, 10 % to 90 %
+     - 0.83
+     - 0.62
+     - 1.15
+     - V/us
+   * - Slew limit min(I1/Cc, I2/(Cc + CL)) of the driver
+     - 0.99
+     - 0.72
+     - 1.43
+     - V/us
+   * - Output swing, lowest out under a clipping tone
+     - 0.038
+     - 0.029
+     - 0.055
+     - V
+   * - Output swing, highest out
+     - 1.200
+     - 1.032
+     - 1.167
+     - V
+   * - Input at which THD reaches 1 %, 100 Hz
+     - 5.73
+     - 5.79
+     - 5.76
+     - mVpp
+
+The swing figures are the extremes of a clipped 20 mVpp tone, not a range
+of linear operation. THD reaches 1 % at about 570 mVpp at the output,
+well beyond the VREF plus or minus 150 mV that the headroom margins of
+section 4 hold. The measured slew rates are 72 % to 87 % of the limit
+that the formula gives.
+
+6. Restore and power-up
 =======================
 
-5.1 Operation
+6.1 Operation
 -------------
 
 The restore has two phases. In the first (hold, about 1 ms) switches hold
@@ -267,7 +346,7 @@ nodes sits in one isolated p-well tied to VREF, so their junctions add no
 leakage. Through both phases a thick-oxide PMOS on each of the seven inner
 nodes of each pseudo-resistor stack holds that node at VREF, so the
 restore also empties the charge that an overload or the end of the hold
-phase leaves inside the stacks (section 5.3).
+phase leaves inside the stacks (section 6.3).
 
 The first phase starts only when a ready detector finds that the
 reference runs and that the supply leaves a replica of the LNA input
@@ -275,7 +354,7 @@ stage (a vbp tail into a thick-oxide PMOS whose gate is 80 mV above
 VREF) saturated. A supply drop below the falling threshold, or a pulse on
 rst, starts the restore again from its first phase.
 
-5.2 Figures
+6.2 Figures
 -----------
 
 The table gives the restore figures (restore bench, supply ramp of 1 us
@@ -396,7 +475,7 @@ tt and slow_cold (1.08 mV and 0.65 mV). With the default gmin of earlier
 runs this error read 23.8 mV at fast_hot; gmin=1e-18 gives 0.009 mV
 there.
 
-5.3 Overload and rst
+6.3 Overload and rst
 --------------------
 
 During both restore phases every inner node of the two pseudo-resistor
@@ -428,7 +507,7 @@ Application note: pulse rst after every out-of-range output, for example
 after an electrode is connected or reversed, and after a defibrillation
 or motion overload.
 
-6. OTA sizing
+7. OTA sizing
 =============
 
 Both OTAs are two-stage Miller amplifiers sized for zero systematic
@@ -437,7 +516,7 @@ the current density and gm/ID of the mirror xm3, so the first-stage
 output rests at the mirror's gate voltage, and xm7 at the density of the
 tail xm5. The LNA's input pair is in deep weak inversion, which makes gm1
 as large as its current allows and keeps the load's share of the noise
-small.
+small. The table gives the ratios as drawn.
 
 .. list-table::
    :header-rows: 1
@@ -462,12 +541,341 @@ small.
      - 29, 18 S/A
      - 1.6
 
-7. Curves
+The ota_sizing bench measures each OTA alone in unity gain at VREF, with
+its own reference and no mismatch (schematic cells, ``make datasheet`` on
+the working tree on top of commit 3c039ee). The table gives the
+systematic offset and gm1/gm3 at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 8
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - LNA OTA, systematic offset
+     - -0.013
+     - 0.009
+     - -0.076
+     - mV
+   * - LNA OTA, gm1/gm3
+     - 1.83
+     - 1.73
+     - 1.98
+     -
+   * - LNA OTA, gm/ID of xm1, xm3
+     - 25.4, 13.9
+     - 28.0, 16.2
+     - 22.0, 11.1
+     - S/A
+   * - Driver, systematic offset
+     - -0.052
+     - -0.006
+     - -0.110
+     - mV
+   * - Driver, gm1/gm3
+     - 1.59
+     - 1.54
+     - 1.66
+     -
+   * - Driver, gm/ID of xm1, xm3
+     - 28.9, 18.2
+     - 32.3, 20.9
+     - 24.7, 14.9
+     - S/A
+
+In both OTAs the gm/ID of xm6 is within 1.5 % of that of xm3 and the
+gm/ID of xm7 within 1 % of that of xm5 at every corner, which is what
+holds the systematic offset within 0.11 mV.
+
+8. Behavioural model
+====================
+
+8.1 Structure
+-------------
+
+The model (model/sasexg_channel.sv) steps once a clock, 10 us in every
+run here, and keeps the charge on the two OTA input nodes as its state,
+referred to Cf. With G = Cin/Cf, c = (Cin + Cf + Cp)/Cf, the element time
+constant tau = R Cf = 1/(2 pi f_low) and the output offset V_os, one step
+evaluates, in this order:
+
+- v_gp = (q_p + G v_inp + VREF) / c
+- the loop holds gn at v_gp + V_os, which asks for
+  out_0 = c (v_gp + V_os) - G (1 - r_cm) v_inn - q_n
+- out follows out_0 through the upper-edge pole pair (f_0, Q), moves by at
+  most SR per second and stays inside the output window
+- v_gn = (q_n + G (1 - r_cm) v_inn + out) / c
+- q_p and q_n lose (v_gp - VREF)/tau and (v_gn - out)/tau per second
+  through the feedback elements.
+
+In range this gives G times the differential input through a first-order
+high-pass at f_low and the pole pair, and r_cm G of the common mode. When
+the window or the slew limit holds out, gn leaves gp and only the
+elements bring the inputs back, as in the circuit. The input-referred
+noise, W + K/f^a, is added to inp. It is drawn from a 32-bit LCG with
+Box-Muller (fixed seed) and shaped by 13 first-order sections from 10 mHz
+to 10 kHz (model/sasexg_noise.sv). A high level on rst holds gp, gn and
+out at VREF for the hold phase, then both elements settle with R_s Cf for
+the settling phase, and the release leaves out at VREF + V_os. The model
+starts from the DC solution of its first input sample.
+
+8.2 Parameters
+--------------
+
+The model bench (model/bench.py, bench model of signoff/sasexg.toml) runs
+at each corner. It simulates the channel with the extracted LNA core, the
+restore block alone and the settling element, fits the parameters,
+writes them as SystemVerilog localparams, and runs the model in both
+simulators. The table gives where each parameter comes from.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Parameter
+     - Source
+   * - G
+     - Transistor gain at 100 Hz, over the model's own high-pass and pole
+       pair at 100 Hz
+   * - f_low
+     - -3 dB below the 100 Hz gain, AC from 10 uHz
+   * - f_0, Q
+     - Least-squares fit of 1/H from f_high/20 to 2 f_high
+   * - Cin/(Cin + Cf + Cp)
+     - v(gp)/v(inp) at 100 Hz
+   * - r_cm
+     - Common-mode over differential gain at 50 Hz, signed by its real part
+   * - W, K, a
+     - Fit of W + K/f^a to the input-referred noise density from 1 Hz to
+       1 kHz, the exponent on a grid of 0.01
+   * - V_os
+     - out - VREF at the end of the 25 ms power-on transient
+   * - SR
+     - min(I1/Cc, I2/(Cc + CL)) of the LNA (CL = Cf) and of the driver
+       (CL = 5 pF), the smaller. I1, I2 and Cc are read at the operating
+       point from the extracted core's devices, found by their nets
+   * - Output window
+     - Outputs at which xm6 or xm7 of either OTA, or the driver's pair or
+       tail, leaves saturation
+   * - Hold and settling phases
+     - Timing bench deck (restore block alone)
+   * - R_s
+     - The settling element and its bias from the schematic, 1 mV across
+       it
+
+The table gives the parameters that the model bench took at each corner
+(``signoff run --release`` of commit 6b67c33, extracted LNA core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 10
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - Gain at 100 Hz, transistors
+     - 39.990
+     - 40.019
+     - 39.931
+     - dB
+   * - f_low
+     - 0.0032
+     - 0.00076
+     - 0.107
+     - Hz
+   * - f_high
+     - 9955
+     - 7959
+     - 12354
+     - Hz
+   * - Pole pair f_0, Q
+     - 23127, 0.37
+     - 20753, 0.34
+     - 25230, 0.41
+     - Hz, -
+   * - White noise floor
+     - 37.7
+     - 37.4
+     - 40.3
+     - nV/rtHz
+   * - Coloured noise at 1 Hz, exponent a
+     - 947, 1.15
+     - 902, 1.14
+     - 1424, 1.28
+     - nV/rtHz, -
+   * - Noise from 1 Hz to 1 kHz, from the fitted density
+     - 2.30
+     - 2.24
+     - 2.80
+     - uVrms
+   * - Common-mode rejection at 50 Hz, no mismatch
+     - 80.3
+     - 86.9
+     - 77.6
+     - dB
+   * - Output offset V_os
+     - 0.26
+     - 0.34
+     - -0.02
+     - mV
+   * - Slew limit, LNA (sets SR)
+     - 0.24
+     - 0.17
+     - 0.34
+     - V/us
+   * - Slew limit, driver
+     - 0.99
+     - 0.72
+     - 1.43
+     - V/us
+   * - Output window below VREF
+     - 216
+     - 234
+     - 185
+     - mV
+   * - Output window above VREF
+     - 403
+     - 235
+     - 580
+     - mV
+   * - Hold phase, settling phase
+     - 1.04, 8.09
+     - 1.22, 9.47
+     - 0.84, 6.55
+     - ms
+   * - Settling element R_s Cf
+     - 0.186
+     - 0.252
+     - 0.133
+     - ms
+
+The window is narrowest at slow_cold, where the driver's input pair sets
+its top. The LNA sets the slew limit at every corner, through its 2 uA
+second stage into about 8 pF.
+
+8.3 Agreement
+-------------
+
+The model bench runs the tone of the channel bench (2.5 mVpp at 100 Hz on
+300 mV of electrode offset, with 100 mVpp of 50 Hz common mode) through
+the model for 0.3 s and fits the 100 Hz gain over the last ten mains
+periods. The table gives the result in both simulators against the
+transistors' AC gain at 100 Hz (same run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 14 8
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+     - Unit
+   * - Model gain at 100 Hz, Icarus and Verilator
+     - 39.989
+     - 40.019
+     - 39.931
+     -
+     - dB
+   * - Difference from the transistors
+     - 0.0002
+     - 0.0002
+     - 0.0003
+     - at most 0.3
+     - dB
+   * - Largest difference between the two simulators' records
+     - 0
+     - 0
+     - 0
+     - at most 1
+     - uV
+   * - Settling phase over R_s Cf
+     - 43.6
+     - 37.6
+     - 49.1
+     - at least 5
+     -
+   * - Largest difference of the model's transfer, 1 Hz to 1 kHz
+     - 0.001
+     - 0.001
+     - 0.48
+     -
+     - dB
+
+At fast_hot the transistors' gain rises by 0.45 dB near 1 Hz, because the
+feedback stack's inner nodes make its impedance fall with frequency. The
+model has a single high-pass and does not show this rise (Design Failure
+Notes, note 7.1). The model's fitted noise integrates to within 1.3 % of
+the noise bench's figure at every corner.
+
+8.4 Synthetic ECG
+-----------------
+
+``make ecg`` applies a ten-second synthetic ECG (Gaussian P, Q, R, S and T
+waves at 70 beats per minute, 1 mV R wave, fixed seed) to the model at
+each corner in both simulators, under 300 mV of electrode offset and
+100 mVpp of 50 Hz common mode. Its first second also runs through the
+transistors at tt. The record, the measurements and every run are in the
+document Synthetic ECG Runs (working tree on top of commit 3c039ee, whose
+circuit and model are the ones signed off here). The table gives the
+figures after the first 2 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 8
+
+   * - Figure, model
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - R wave at out over 100 times the input's
+     - 0.9992
+     - 1.0026
+     - 0.9914
+     -
+   * - 50 Hz residue referred to the input
+     - 4.84
+     - 2.27
+     - 6.62
+     - uV
+   * - Output baseline from VREF
+     - -0.28
+     - 0.57
+     - -5.70
+     - mV
+
+Both simulators give the same figures. At fast_hot the lower edge of
+0.107 Hz lets the output settle to the ECG's mean within the record,
+which puts the baseline 5.7 mV below VREF. Over the first second at tt the
+transistors give an R ratio of 0.9988, a residue of 4.83 uV and a
+baseline of 0.39 mV, against 0.9975, 5.10 uV and 0.60 mV for the model.
+The transistors took 146 times the CPU time of the model in Icarus and
+1913 times that in Verilator for that second.
+
+8.5 Limits of the model
+-----------------------
+
+The feedback elements of the model are linear, with R taken from the
+lower edge. The pseudo-resistor's large-signal current is not in the
+model yet, so it gives neither the recovery from a 300 mV electrode step
+nor the output shift under a long tone (signoff/pending, model_element).
+Noise is input-referred only, and the offset is that of the nominal
+circuit at each corner. Offset is untrimmed, so the model reports it and
+no limit bounds it.
+
+9. Curves
 =========
 
 The curves are drawn by ``tools/plot_datasheet.py`` from the raw files of
-``signoff run`` of commit b521ebb (extracted LNA core), by ``make plots``
-after a sign-off run.
+``signoff run --release`` of commit 6b67c33 (extracted LNA core), by
+``make plots`` after a sign-off run.
 
 .. image:: plots/gain.png
 
@@ -476,6 +884,11 @@ Gain from the electrodes to out at the three corners.
 .. image:: plots/noise.png
 
 Input-referred noise density, output noise over the 100 Hz gain.
+
+.. image:: plots/thd.png
+
+Harmonics of the 2.5 mVpp, 100 Hz tone at out, relative to the
+fundamental, at the three corners (thd bench).
 
 .. image:: plots/restore.png
 
@@ -491,8 +904,13 @@ with its guard ring, and the mirror and second stage at the bottom. Drawn
 by ``tools/draw_layout.py`` (``make plots``) from the GDS that
 ``make layout`` builds.
 
-8. Simulation notes
-===================
+.. image:: plots/ecg.png
+
+The synthetic ECG of section 8.4 through the model at the three corners,
+output from VREF against 100 times the input (``make ecg``).
+
+10. Simulation notes
+====================
 
 The signal-path benches take their operating point from the end of a
 25 ms transient with the supplies ramped in 1 us and the input network

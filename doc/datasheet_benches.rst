@@ -304,7 +304,7 @@ Inputs are in mVpp and THD in percent. THD reaches 1 % at 5.73 mVpp to
 
 Both OTAs follow the zero-systematic-offset rule W6/(2 W3) = W7/W5 =
 I2/I1, which puts xm6 at the gm/ID of the mirror xm3 and xm7 at the gm/ID
-of the tail xm5 (datasheet, section 6). The ota_sizing bench checks this
+of the tail xm5 (datasheet, section 7). The ota_sizing bench checks this
 at the operating point. Each OTA sits alone in unity gain with its own
 sasexg_bias on vbp, its non-inverting input at VREF through 10 kOhm, and,
 for the LNA OTA, hold low. Both are schematic cells here. The LNA OTA is

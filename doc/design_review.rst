@@ -412,7 +412,7 @@ on the extracted core where a bench simulates the channel.
      - The reset switches sit in the stacks' own well at VREF, with the
        source on that well; the review's model gives 7.4 pA with 50 mV
        across such a switch at slow_cold.
-     - make overload (datasheet, section 5.3); Design Failure Notes,
+     - make overload (datasheet, section 6.3); Design Failure Notes,
        note 6.13.
    * - 42
      - When the restore starts again, the charging switch can turn on

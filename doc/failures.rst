@@ -200,7 +200,7 @@ phase margin reads 84.5 degrees (79.5 with the old break and Newton's
 point) and the driver's 77.1 degrees (77.4).
 
 4.9 Kit deck without the restore cell
-------------------------------------
+-------------------------------------
 
 Once the channel top instantiated sasexg_restore, ``kit/input_abstol.sp``
 stopped with an unknown subcircuit, because it includes each cell file
@@ -494,7 +494,7 @@ stays within 0.18 mV of VREF for the 100 s after the release
 (benches/overload.sp with hold_s = 5 and gmin=1e-18 on the schematic
 cells of commit b521ebb, run by hand outside the project); make overload
 on the extracted core gives 2.1 mV at most after 60 s (datasheet, section
-5.3).
+6.3).
 
 6.14 Recovery transient stops in ngspice
 ----------------------------------------

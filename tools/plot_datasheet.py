@@ -84,7 +84,7 @@ def thd_plot(run, folder, source):
 
 
 def restore_plot(run, folder, source):
-    path = run / "restore" / "tt" / "restore.raw"
+    path = run / "restore" / "tt_ramp_us_1" / "restore.raw"
     plots = raw.read(path)
     time = np.real(raw.vector(plots, "time")) * 1e3
     plot, axes = figure()

@@ -9,9 +9,13 @@ supply can bias the LNA and again by the rst pin, first clamps the LNA at
 VREF and then lets its loop settle to the OTA offset through gigaohm
 elements. Every block is hand-written SPICE. The LNA core (OTA, capacitor
 array, pseudo-resistors and restore devices) is drawn by a klayout.db
-script, and every channel bench simulates its extraction. The channel has
-no digital logic: rst drives a transistor-level restore block. The
-behavioural model is not built yet.
+script, and every channel bench simulates its extraction. A real-number
+SystemVerilog model of the channel takes its gain, band edges, noise,
+offset, slew limit, output window, common-mode path and restore timing
+from simulations of the blocks at each corner, and runs in Icarus Verilog
+and Verilator. The channel has no digital logic: rst drives a
+transistor-level restore block, so there is no logic bench, reset test or
+OpenROAD flow.
 
 ## Block diagram
 
@@ -41,11 +45,16 @@ behavioural model is not built yet.
 ## Results
 
 The table gives each locked row's worst figure over the three corners
-(tt, slow_cold, fast_hot), from `signoff run signoff/sasexg.toml` of
-commit b521ebb (the CI run on a clean clone). Channel figures come from the extracted LNA core
+(tt, slow_cold, fast_hot), from `signoff run --release signoff/sasexg.toml`
+of commit 6b67c33. Channel figures come from the extracted LNA core
 (capacitance only) with the reference, restore block and driver as
-schematics. The figures at every corner, and the project's own rows on
-the restore and power-up, are in the datasheet, doc/datasheet.rst.
+schematics; each run folder's cells.spice names sasexg_lna as extracted
+by Magic, although the tool's table labels every row of this
+configuration "on the schematic". The model row comes from the model
+bench, which runs the model in Icarus Verilog and Verilator on
+parameters from the same corner's block simulations. The figures at
+every corner, and the project's own rows on the restore, power-up and
+model, are in the datasheet, doc/datasheet.rst.
 
 | Row | Worst | Where | Limit | Unit | Status |
 |---|---|---|---|---|---|
@@ -61,13 +70,18 @@ the restore and power-up, are in the datasheet, doc/datasheet.rst.
 | Bias start-up after a ramp of 1 us or 1 ms | 9.0 | slow_cold | at most 100 | us | met, extracted |
 | Whole channel in transient, tt (function_tt) | 39.99 | tt | 39.5 to 40.5 | dB | met, extracted |
 | Whole channel in transient, every corner | 39.94 | fast_hot | 39.5 to 40.5 | dB | met, extracted |
-| Model gain against the transistors | | | at most 0.3 | dB | model not built |
+| Model gain against the transistors | 0.0003 | fast_hot | at most 0.3 | dB | met, model against extracted |
 
 The stretch row on noise (3 uVrms) is met; the stretch row on CMRR
-(90 dB) is missed on every sample. The drawn core's own configuration,
-`signoff run signoff/sasexg_lna.toml`, passes DRC, LVS and extraction,
-and its closed-loop gain row (39.94 dB to 40.02 dB). Every open row and
-every part not built yet is listed in signoff/pending, which CI prints.
+(90 dB) is missed on every sample. Of the project's own rows, only
+restore_input_cm is missed (89.1 mV at slow_cold against 85 mV), and it
+is listed in signoff/pending. The drawn core's own configuration,
+`signoff run --release signoff/sasexg_lna.toml` of the same commit,
+passes DRC, LVS, extraction and its closed-loop gain row (SIGNOFF PASS).
+The release run of signoff/sasexg.toml ends SIGNOFF FAIL, because a
+release allows no open row and restore_input_cm is open. Every open row
+and every part not built yet is listed in signoff/pending, which CI
+prints.
 
 ## Set-up
 
@@ -86,18 +100,30 @@ make check
 ```
 
 These need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout
-(with its Python module), Magic and Netgen, Python 3 with NumPy and
-pytest, GNU make and patch. `make layout` draws build/gds/sasexg_lna.gds
+(with its Python module), Magic and Netgen, Icarus Verilog 13 and
+Verilator 5, Python 3 with NumPy and pytest, GNU make and patch. `make layout` draws build/gds/sasexg_lna.gds
 from layout/sasexg_lna.py (the GDS is never committed), and `make rules`
 measures the latch-up tie distance (LU.b) and the wide-metal spacing on it
 with the project's own script, layout/check_rules.py.
 
-Outside CI: `make plots` redraws the datasheet curves from the last
-sign-off run and needs matplotlib; `make kit` repeats the kit
-measurements of doc/kit_measurements.rst; `make powerup` runs the channel
-for 2 s from zero supply; `make crossings` runs each block's shortest
-bench at the crossings of the proof range; `make overload` and
-`make recovery` run the long overload and recovery transients. Their
+The model bench alone at one corner (block decks on the extracted core,
+then the model in both simulators):
+
+```
+make model CORNER=slow_cold
+```
+
+Outside CI: `make ecg` pushes a ten-second synthetic ECG through the
+model at the three corners in both simulators and its first second
+through the transistors at tt (doc/ecg.rst); `make datasheet` runs the
+benches of the figures that no limit bounds (PSRR, slew rate, swing, the
+1 % THD point, OTA sizing; doc/datasheet_benches.rst); `make plots`
+redraws the datasheet curves from the last sign-off run; `make kit`
+repeats the kit measurements of doc/kit_measurements.rst; `make powerup`
+runs the channel for 2 s from zero supply; `make crossings` runs each
+block's shortest bench at the crossings of the proof range;
+`make overload` and `make recovery` run the long overload and recovery
+transients. `make ecg` and `make plots` need matplotlib. Their
 configuration is signoff/extra/sasexg_extra.toml, which CI does not
 run.
 
@@ -109,15 +135,24 @@ in signoff/sasexg.limits.toml, and DRC, LVS and extraction of the drawn
 core in signoff/sasexg_lna.toml. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Every configuration runs ngspice with
 gmin=1e-18, because the default gmin swamps the femtoampere currents of
-the pseudo-resistor stacks (datasheet, section 8). Today the verdict of signoff/sasexg.toml is
-SIGNOFF OPEN: what fails is all on signoff/pending.
+the pseudo-resistor stacks (datasheet, section 10). Today the verdict of
+signoff/sasexg.toml is SIGNOFF OPEN: what fails is all on
+signoff/pending.
 
-A whole `.ci/run` on a clean clone of commit b521ebb took 22 minutes on
-this machine's 8 cores,
-most of it in the channel benches on the extracted core. The planted
-faults are a slipped decimal point in the reference resistor (caught by
-the supply current row) and a settling element routed to the wrong
-column of the capacitor array (caught by LVS).
+The simulation runs of one whole sign-off add up to about 123 minutes
+(the sum over every run folder of the time from its deck to the end of
+its log, 122.7 minutes in `signoff run --release signoff/sasexg.toml` of
+commit 6b67c33, 8 cores shared with other jobs). The largest shares are
+the channel bench over 33 runs (30 minutes), the ramps bench (24), the
+restore bench (19) and the cmrr bench over 30 samples (16). That run took
+18 minutes of wall time on 8 cores.
+
+The planted faults are a slipped decimal point in the reference resistor
+(caught by the supply current row), a second restore timer whose current
+source is ten times too strong, so that the settling phase no longer
+spans five time constants of the settling element (caught by the model
+bench's row model_settle), and a settling element routed to the wrong
+column of the capacitor array (caught by LVS of the drawn core).
 
 ## Devices
 
@@ -141,9 +176,10 @@ thick-oxide. Every other device is sg13_lv.
 | layout/ | the LNA core's layout script and the project's own rule script |
 | benches/ | one ngspice deck a bench, as the sign-off rows name them |
 | measure/ | noise integrator, THD extractor and other raw-file readers (product code) |
-| tests/ | tests of measure/, their inputs in tests/cases/, planted faults in tests/faults/ |
+| model/ | real-number model (SystemVerilog), its testbench, the model bench, the fits and the synthetic ECG |
+| tests/ | tests of measure/ and model/, their inputs in tests/cases/, planted faults in tests/faults/ |
 | kit/ | kit measurement decks run before sizing |
-| tools/ | capacitor array generator, kit runner, datasheet plotter |
+| tools/ | capacitor array generator, kit runner, datasheet plotter, ECG runner |
 | signoff/ | sign-off configurations (channel, drawn LNA core), locked limits, pending list; extra/ holds the runs outside CI |
 | doc/ | datasheet, design review, design failure notes, kit measurements, crossing runs, plots |
 
