@@ -583,7 +583,7 @@ A white floor plus K / f, fitted to the input-referred density from 1 Hz
 to 1 kHz, integrated to 2.56 uVrms at fast_hot, while the density itself
 integrates to 2.80 uVrms. Below about 10 Hz the pseudo-resistors' noise,
 shaped by the high-pass, makes the density fall faster than 1/f, and the
-fit was 40 % low at 1 Hz. The model's coloured part is now K / f^a, with
+fit was about a third low at 1 Hz. The model's coloured part is now K / f^a, with
 the exponent fitted on a grid from 0.5 to 1.9 (1.28 at fast_hot, within
 1 % of the density over the band), and its generator weights each
 first-order section by f_k^(1 - a).

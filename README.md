@@ -145,7 +145,12 @@ its log, 122.7 minutes in `signoff run --release signoff/sasexg.toml` of
 commit 6b67c33, 8 cores shared with other jobs). The largest shares are
 the channel bench over 33 runs (30 minutes), the ramps bench (24), the
 restore bench (19) and the cmrr bench over 30 samples (16). That run took
-18 minutes of wall time on 8 cores.
+18 minutes of wall time on 8 cores. A whole `.ci/run` on a clean clone of
+commit c27bee3, with shared/ beside it and an empty HOME, passed in
+18.8 minutes of wall time on this machine's 8 cores and 117 minutes of
+CPU time, with 115.4 minutes of simulation runs added up (114.5 in
+signoff/sasexg.toml, 0.9 in signoff/sasexg_lna.toml). On a 2-core machine
+that is about an hour.
 
 The planted faults are a slipped decimal point in the reference resistor
 (caught by the supply current row), a second restore timer whose current
