@@ -199,7 +199,13 @@ tt.
      - dB
 
 The stretch rows are met for noise (at most 3 uVrms) and missed for CMRR
-(at least 90 dB, every sample below, best 89.98 dB). The worst-sample THD
+(at least 90 dB, every sample below, best 89.98 dB). THD and the channel
+gain are read from 25 ms to 85 ms after power-on, before the feedback
+stack has reached its steady state. Held for 3 s at fast_hot, the thd
+bench's tone put the output DC 57.6 mV below VREF and raised THD to
+0.28 % (a review run on the circuit of commit d4c9322, which this commit
+leaves unchanged), because the stack rectifies the output swing. The
+steady-state shift is listed in signoff/pending. The worst-sample THD
 is read from the channel bench's record, which also carries the mains
 common mode, over whole mains periods. The model's gain comes from the
 tone of the channel bench through the model in Icarus and in Verilator,
