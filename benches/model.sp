@@ -7,8 +7,8 @@ sasexg model bench, block figures of one corner
 .include ../cells/sasexg_channel.spice
 .include sasexg_nodeset.spice
 
-* Device probes of the drawn core, found by their nets in the extracted
-* netlist, and of the driver. The model bench writes this file.
+* Device probes of the driver, which is not drawn. The model bench writes
+* this file.
 .include model_probes.spice
 .save all
 

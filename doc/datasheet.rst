@@ -661,8 +661,10 @@ simulators. The table gives where each parameter comes from.
      - out - VREF at the end of the 25 ms power-on transient
    * - SR
      - min(I1/Cc, I2/(Cc + CL)) of the LNA (CL = Cf) and of the driver
-       (CL = 5 pF), the smaller. I1, I2 and Cc are read at the operating
-       point from the extracted core's devices, found by their nets
+       (CL = 5 pF), the smaller. For the LNA, I1, I2, Cc and Cf come from
+       replicas of the extracted core's devices and capacitors in a
+       fixture, biased at the core's node voltages, because the drawn
+       cell's devices are not probed
    * - Output window
      - Outputs at which xm6 or xm7 of either OTA, or the driver's pair or
        tail, leaves saturation

@@ -106,7 +106,7 @@ def vector(plots, name):
 # ---------------------------------------------------------------------------- extracted core
 
 def lna_instances(netlist):
-    """Instances of the drawn core as (name, nets, model)."""
+    """Instances of the drawn core as (nets, model, parameters)."""
     text = Path(netlist).read_text()
     body = re.search(r"^\.subckt sasexg_lna .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not body:
@@ -115,34 +115,55 @@ def lna_instances(netlist):
     for line in body.group(0).splitlines():
         words = line.split()
         if words and words[0][0] in "xX":
-            nets = [word for word in words[1:] if "=" not in word]
-            instances.append((words[0].lower(), [net.lower() for net in nets[:-1]], nets[-1].lower()))
+            nets = [word.lower() for word in words[1:] if "=" not in word]
+            parameters = [word for word in words[1:] if "=" in word]
+            instances.append((nets[:-1], nets[-1], parameters))
     return instances
 
 
-def core_probes(netlist):
-    """Device and capacitor probes of the drawn core, found by their nets."""
-    probes = {}
+def core_replicas(netlist):
+    """Replica lines of the drawn core's output devices and capacitors, by role.
+
+    The devices are found by their nets in the extracted netlist and copied
+    with their own geometry onto the fixture's nodes, so that no probe
+    reaches inside the drawn cell.
+    """
+    fixture_nets = {"vdd": "vdd", "vbp": "vbp", "xota_tail": "tail", "xota_stage1": "stage1", "out": "out",
+                    "vss": "0"}
+    replicas = {}
     instances = lna_instances(netlist)
     for role, (model, gate, channel) in LNA_DEVICES.items():
-        found = [name for name, nets, kind in instances
+        found = [(nets, parameters) for nets, kind, parameters in instances
                  if kind == model and len(nets) == 4 and nets[1] == gate and {nets[0], nets[2]} == channel]
         if not found:
             raise BenchError(f"no {model} with gate {gate} between {sorted(channel)} in the drawn core")
-        probes[role] = [f"@n.xdut.xlna.{name}.n{model}" for name in found]
+        replicas[role] = [(f"xr_{role}_{index}", " ".join(fixture_nets[net] for net in nets), model, parameters)
+                          for index, (nets, parameters) in enumerate(found)]
     for role, plates in LNA_CAPACITORS.items():
-        found = [name for name, nets, kind in instances if kind == "cap_cmim" and set(nets) == plates]
+        found = [parameters for nets, kind, parameters in instances if kind == "cap_cmim" and set(nets) == plates]
         if not found:
             raise BenchError(f"no cap_cmim between {sorted(plates)} in the drawn core")
-        probes[role] = [f"@c.xdut.xlna.{name}.c1[capacitance]" for name in found]
-    return probes
+        replicas[role] = [(f"xr_{role}_{index}", "out 0", "cap_cmim", parameters)
+                          for index, parameters in enumerate(found)]
+    return replicas
 
 
-def probe_file(path, probes):
-    names = [f"{device}[ids]" for device in probes["tail"] + probes["source"]]
-    names += [f"{device}[vdss]" for device in probes["source"] + probes["sink"]]
-    names += probes["compensation"] + probes["feedback"] + list(DRIVER_PROBES.values())
-    path.write_text("".join(f".save {name}\n" for name in names))
+def replica_file(path, replicas, voltages):
+    lines = [".param " + " ".join(f"{name}_op={value:.9g}" for name, value in voltages.items())]
+    for members in replicas.values():
+        for name, nets, model, parameters in members:
+            lines.append(f"{name} {nets} {model} {' '.join(parameters)}")
+    for role in LNA_DEVICES:
+        for name, _, model, _ in replicas[role]:
+            lines.append(f".save @n.{name}.n{model}[ids] @n.{name}.n{model}[vdss]")
+    for role in LNA_CAPACITORS:
+        lines += [f".save @c.{name}.c1[capacitance]" for name, _, _, _ in replicas[role]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def probe_file(path):
+    """Device probes of the driver, which is not drawn."""
+    path.write_text("".join(f".save {name}\n" for name in DRIVER_PROBES.values()))
 
 
 def element_file(path):
@@ -158,8 +179,8 @@ def element_file(path):
 
 def block_figures(folder, header, netlist, vdd):
     spiceinit(folder)
-    probes = core_probes(netlist)
-    probe_file(folder / "model_probes.spice", probes)
+    replicas = core_replicas(netlist)
+    probe_file(folder / "model_probes.spice")
     element_file(folder / "model_element_devices.spice")
     figures = {}
 
@@ -167,24 +188,34 @@ def block_figures(folder, header, netlist, vdd):
     ngspice(compose(BENCHES / "model.sp", folder, header, netlist))
     operating = raw.read(folder / "model_op.raw")
 
-    def value(name):
-        vectors = next(iter(operating.values()))
+    def value(name, plots=operating):
+        vectors = next(iter(plots.values()))
         for key in (name, f"i({name})", f"v({name})"):
             if key.lower() in vectors:
                 return float(np.real(vectors[key.lower()])[-1])
         raise BenchError(f"the operating point has no {name}")
 
-    def total(names, parameter=""):
-        return sum(abs(value(name + parameter)) for name in names)
-
     figures["offset_v"] = value("v(out)") - value("v(vref)")
+
+    # the drawn core's output devices, as replicas at its node voltages
+    voltages = {"vdd": value("v(vdd)"), "vbp": value("v(xdut.vbp)"), "tail": value("v(xdut.xlna.xota_tail)"),
+                "stage1": value("v(xdut.xlna.xota_stage1)"), "out": value("v(xdut.lna_out)")}
+    replica_file(folder / "model_replica_devices.spice", replicas, voltages)
+    ngspice(compose(BENCHES / "model_replicas.sp", folder, header, netlist))
+    fixture = raw.read(folder / "model_replicas.raw")
+
+    def total(role, parameter):
+        model = replicas[role][0][2]
+        probe = f"@n.{{}}.n{model}[{parameter}]" if model != "cap_cmim" else "@c.{}.c1[capacitance]"
+        return [abs(value(probe.format(name), fixture)) for name, _, _, _ in replicas[role]]
+
     lna = {
-        "i1": total(probes["tail"], "[ids]"),
-        "i2": total(probes["source"], "[ids]"),
-        "cc": total(probes["compensation"]),
-        "cf": total(probes["feedback"]),
-        "vdsat_source": max(abs(value(name + "[vdss]")) for name in probes["source"]),
-        "vdsat_sink": max(abs(value(name + "[vdss]")) for name in probes["sink"]),
+        "i1": sum(total("tail", "ids")),
+        "i2": sum(total("source", "ids")),
+        "cc": sum(total("compensation", "")),
+        "cf": sum(total("feedback", "")),
+        "vdsat_source": max(total("source", "vdss")),
+        "vdsat_sink": max(total("sink", "vdss")),
     }
     driver = {key: abs(value(name)) for key, name in DRIVER_PROBES.items()}
 
