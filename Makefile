@@ -7,7 +7,7 @@ CORNER  ?= tt
 BENCH   ?= channel
 PYTHON  ?= python3
 
-.PHONY: all generate test sim model signoff check pending kit powerup crossings overload recovery datasheet ecg plots clean
+.PHONY: all generate test sim model signoff check pending kit powerup crossings overload recovery steady datasheet ecg plots clean
 
 all: generate
 
@@ -79,6 +79,12 @@ crossings: generate layout
 # a minute of electrode reversal cleared by rst, at tt, outside CI
 overload: generate layout
 	signoff sim signoff/extra/sasexg_extra.toml overload --corner tt
+
+# the thd bench's tone and a full-swing tone held for 7.5 s at fast_hot, outside
+# CI; about 75 minutes of CPU a tone
+steady: generate layout
+	signoff sim signoff/extra/sasexg_extra.toml steady --corner fast_hot --at tone_vpp=0.0025,0.003 \
+	  | grep -v "^history"
 
 # recovery from a 300 mV electrode step without rst, outside CI
 recovery: generate layout

@@ -24,20 +24,25 @@ xlna  vdd 0 vbp vref inp inn out out hold release sasexg_lna
 * The OTA inputs are held only through teraohms, so every node of the input
 * network starts at VREF.
 .nodeset v(xlna.gp)=0.37 v(xlna.gn)=0.37 v(out)=0.37
-+ v(xlna.xrp_n1)=0.37 v(xlna.xrp_n2)=0.37 v(xlna.xrp_n3)=0.37
-+ v(xlna.xrp_m1)=0.37 v(xlna.xrp_m2)=0.37 v(xlna.xrp_m3)=0.37 v(xlna.xrp_m4)=0.37
-+ v(xlna.xrn_n1)=0.37 v(xlna.xrn_n2)=0.37 v(xlna.xrn_n3)=0.37
-+ v(xlna.xrn_m1)=0.37 v(xlna.xrn_m2)=0.37 v(xlna.xrn_m3)=0.37 v(xlna.xrn_m4)=0.37
++ v(xlna.xrp_d)=0.37 v(xlna.xrp_w)=0.37 v(xlna.xrn_d)=0.37 v(xlna.xrn_w)=0.37
++ v(xlna.xrp_bm)=0.37 v(xlna.xrn_bm)=0.37 v(xlna.xrp_t)=0.8 v(xlna.xrn_t)=0.8 v(xlna.xrp_x1)=0.45 v(xlna.xrn_x1)=0.45
 
-.options itl1=2000 reltol=1e-4 abstol=1e-13
+* 10 aF on every node (cshunt): without it the operating-point transient of
+* the extracted core went to NaN at fast_hot.
+.options itl1=2000 reltol=1e-4 abstol=1e-13 cshunt=1e-17
 
 .control
 set num_threads=1
 
 * Operating point from a 25 ms transient with no Newton step, long enough for
 * the restore to release (about 9 ms at tt, later at slow corners). The tight
-* tolerances and the supply ramp keep the transient from failing.
-optran 0 0 0 10u 25m 1u
+* tolerances, the supply ramp and the steps of the channel decks keep the
+* transient from failing.
+if op_slow
+  optran 0 0 0 10u 25m 1u
+else
+  optran 0 0 0 20u 25m 1u
+end
 ac dec 10 10 1k
 let vind = v(sp) - v(sn)
 let gain = db(v(out) / vind)

@@ -30,10 +30,7 @@ vinjd drv_inn out     dc 0 ac 0
 
 * starting guess, as in the channel decks
 .nodeset v(xlna.gp)=0.37 v(xlna.gn)=0.37 v(lna_out)=0.37 v(fb)=0.37 v(out)=0.37 v(drv_inn)=0.37
-+ v(xlna.xrp_n1)=0.37 v(xlna.xrp_n2)=0.37 v(xlna.xrp_n3)=0.37
-+ v(xlna.xrp_m1)=0.37 v(xlna.xrp_m2)=0.37 v(xlna.xrp_m3)=0.37 v(xlna.xrp_m4)=0.37
-+ v(xlna.xrn_n1)=0.37 v(xlna.xrn_n2)=0.37 v(xlna.xrn_n3)=0.37
-+ v(xlna.xrn_m1)=0.37 v(xlna.xrn_m2)=0.37 v(xlna.xrn_m3)=0.37 v(xlna.xrn_m4)=0.37
++ v(xlna.xrp_d)=0.37 v(xlna.xrp_w)=0.37 v(xlna.xrn_d)=0.37 v(xlna.xrn_w)=0.37
 
 .options itl1=2000 reltol=1e-4 abstol=1e-13
 

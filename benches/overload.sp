@@ -37,7 +37,7 @@ cl    out   0  {cload}
 
 .control
 set num_threads=1
-save v(xdut.release) v(xdut.lna_out) v(out) v(xdut.xlna.gn) v(xdut.xlna.xrn_m1) v(xdut.xlna.xrn_n2)
+save v(xdut.release) v(xdut.lna_out) v(out) v(xdut.xlna.gn) v(xdut.xlna.xrn_d) v(xdut.xlna.xrn_w)
 * one stack time constant at tt (R Cf near 80 s) after the rst release
 let stop = rst_at + 100
 echo "overload_s = $&overload_s"

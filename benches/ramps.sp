@@ -6,10 +6,11 @@ sasexg ramps bench
 .include sasexg_params.spice
 .include ../cells/sasexg_channel.spice
 
-* drop_us = 0: one ramp from zero. Otherwise the supply falls to zero 30 ms
+* drop_us = 0: one ramp from zero. Otherwise the supply falls to dip_v 30 ms
 * after the ramp, stays there for drop_us and comes back in 1 us.
 .param ramp_us = 1
 .param drop_us = 0
+.param dip_v   = 0
 .param ramp_s  = {ramp_us * 1u}
 .param drop_s  = {max(drop_us, 1) * 1u}
 .param fall_s  = {1u + ramp_s + 30m}
@@ -20,8 +21,8 @@ sasexg ramps bench
 * 1 us ramp and the drop stopped at fast_hot (Design Failure Notes, note 6.8).
 .csparam step_max = {max(vdd > 1.3 ? 2u : 4u, ramp_s / 10000)}
 
-vdd   vdd   0  pwl(0 0 1u 0 {1u + ramp_s} {vdd} {fall_s} {vdd} {fall_s + 1u} {drop_us > 0 ? 0 : vdd}
-+                {fall_s + 1u + drop_s} {drop_us > 0 ? 0 : vdd} {fall_s + 2u + drop_s} {vdd})
+vdd   vdd   0  pwl(0 0 1u 0 {1u + ramp_s} {vdd} {fall_s} {vdd} {fall_s + 1u} {drop_us > 0 ? dip_v : vdd}
++                {fall_s + 1u + drop_s} {drop_us > 0 ? dip_v : vdd} {fall_s + 2u + drop_s} {vdd})
 vref  vref  0  {vref}
 
 vsp   sp    0  dc {vref + eoffset/2}
@@ -42,7 +43,9 @@ let settled = stop - 10u
 tran $&step_max $&stop 0 $&step_max
 write ramps.raw v(vdd) v(xdut.release) v(xdut.lna_out) v(out)
 
-* supply at the last release, and the channel 20 ms after the ramp
+* The last release and the supply there, and the channel 20 ms after the
+* ramp. After a drop, a release later than the supply's return shows that the
+* restore ran again.
 meas tran release_s when v(xdut.release)=0.6 rise=last
 meas tran vdd_at_release_v find v(vdd) at=release_s
 let release_after_ramp_ms = (release_s - ramp_end) * 1e3

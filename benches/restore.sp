@@ -7,6 +7,8 @@ sasexg restore bench
 .include ../cells/sasexg_channel.spice
 
 .param ramp_us = 1
+.param mains_phase_deg = 90
+.csparam mains_phase = {mains_phase_deg}
 .csparam ramp_end = {(1 + ramp_us) * 1u}
 .csparam long_ramp = {ramp_us > 1 ? 1 : 0}
 .csparam half_vdd = {vdd / 2}
@@ -47,9 +49,10 @@ if long_ramp
   quit
 end
 
-* Second pass with the mains phase set so that its peak falls on the release,
-* where the inputs store the most common mode.
-let phase_deg = 90 - 360 * fmains_hz * release_first
+* Second pass with the mains phase set so that the release falls on its peak
+* (mains_phase_deg = 90), where the inputs store the most common mode, or on
+* a zero crossing (0).
+let phase_deg = mains_phase - 360 * fmains_hz * release_first
 alter @vcm[sin] = [ 0 $&amains_v $&fmains_hz 0 0 $&phase_deg ]
 tran 2u 52m
 write restore.raw v(vdd) v(xdut.hold) v(xdut.release) v(xdut.lna_out) v(out) v(cm)

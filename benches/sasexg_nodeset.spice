@@ -8,7 +8,4 @@
 * the input network starts at VREF here. The names are those of the extracted
 * core, where x1/n becomes x1_n.
 .nodeset v(xdut.xlna.gp)=0.37 v(xdut.xlna.gn)=0.37 v(xdut.lna_out)=0.37 v(out)=0.37
-+ v(xdut.xlna.xrp_n1)=0.37 v(xdut.xlna.xrp_n2)=0.37 v(xdut.xlna.xrp_n3)=0.37
-+ v(xdut.xlna.xrp_m1)=0.37 v(xdut.xlna.xrp_m2)=0.37 v(xdut.xlna.xrp_m3)=0.37 v(xdut.xlna.xrp_m4)=0.37
-+ v(xdut.xlna.xrn_n1)=0.37 v(xdut.xlna.xrn_n2)=0.37 v(xdut.xlna.xrn_n3)=0.37
-+ v(xdut.xlna.xrn_m1)=0.37 v(xdut.xlna.xrn_m2)=0.37 v(xdut.xlna.xrn_m3)=0.37 v(xdut.xlna.xrn_m4)=0.37
++ v(xdut.xlna.xrp_d)=0.37 v(xdut.xlna.xrp_w)=0.37 v(xdut.xlna.xrn_d)=0.37 v(xdut.xlna.xrn_w)=0.37

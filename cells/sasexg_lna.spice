@@ -8,8 +8,8 @@
 xcap   inp  inn  gp   gn   vref fb vss sasexg_capfb                      $ Cin = 100 Cu, Cf = 1 Cu per side
 
 * bias of the OTA inputs
-xrp    gp   vref vref release sasexg_pseudores                       $ positive input held at VREF
-xrn    gn   fb   vref release sasexg_pseudores                       $ negative input returned to fb
+xrp    gp   vref vref vbp release vdd vss sasexg_pseudores             $ positive input held at VREF
+xrn    gn   fb   vref vbp release vdd vss sasexg_pseudores             $ negative input returned to fb
 
 * amplifier
 xota   vdd  vss  vbp  gp   gn   out  hold sasexg_lna_ota

@@ -1,47 +1,47 @@
 *******************************************************************************
-* sasexg_pseudores.spice  Pseudo-resistor stack, four MOS-bipolar elements
+* sasexg_pseudores.spice  Odd pseudo-resistor on a buffered midpoint
 *******************************************************************************
 
-* Each element is two sg13_hv_pmos back to back with gate and source on the
-* element's middle node. The wells go to the nw pin (VREF), never to a node held
-* through the stack, because a floating well's substrate leakage would have to
-* flow through the stack and would pull the input node far off VREF.
+* Terminal a is the OTA input, b the driven node (fb, or VREF on the
+* positive side). An element passes no net current under a symmetric swing
+* only when its gate and well sit at the midpoint of its terminals, so the
+* well node w is driven from a capacitive midpoint d through a unity buffer.
+* A bootstrap of capacitors alone could not hold the well: its junction to
+* the substrate leaks about 0.1 pA at 70 C, and the well sank 0.18 V below
+* the terminals.
 
-.subckt sasexg_pseudores a b nw release
+.subckt sasexg_pseudores a b vref vbp release vdd vss
 
-* element 1
-xm1a a     m1 m1 nw sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.19p ps=2.68u pd=0.38u  $ 1/10 um thick oxide, no gate current
-xm1b n1    m1 m1 nw sg13_hv_pmos w=1u l=10u ng=1 as=0.19p ad=0.34p ps=0.38u pd=2.68u  $ mirror half, shares the middle diffusion
+* element
+* With its gate and well on the midpoint the element conducts as sinh(v/2UT):
+* teraohms at VREF, but megaohms with the output on a rail, which turns the
+* settling loop into a unity-gain resistive loop that oscillates. The switch
+* opens the element for the whole restore and closes it once released.
+xm    a     w     bm    w     sg13_hv_pmos w=0.5u l=40u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ zero bias, 3 TOhm at fast_hot
+xsw   bm    release b   vss   sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ on side b, which is driven
 
-* element 2
-xm2a n1    m2 m2 nw sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.19p ps=2.68u pd=0.38u
-xm2b n2    m2 m2 nw sg13_hv_pmos w=1u l=10u ng=1 as=0.19p ad=0.34p ps=0.38u pd=2.68u
+* midpoint divider
+* Bottom plates face the high-impedance nodes, away from the kit's 55 mOhm
+* series resistor in the plus lead. Every femtofarad from d to a node that
+* does not follow costs about 1 % of the midpoint, about 1 mV of output shift
+* at full swing, hence the large plates.
+xcda  d     a     cap_cmim w=8u l=8u                                                               $ 97 fF, 48 fF across Cf
+xcdb  b     d     cap_cmim w=8u l=8u
 
-* element 3
-xm3a n2    m3 m3 nw sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.19p ps=2.68u pd=0.38u
-xm3b n3    m3 m3 nw sg13_hv_pmos w=1u l=10u ng=1 as=0.19p ad=0.34p ps=0.38u pd=2.68u
+* DC of the midpoint
+* The two feeds are mirror images, one tied to the midpoint and one to b, so
+* their currents into d cancel whenever d sits halfway between VREF and b,
+* and d is never pumped by the swing. Their current flows from b to VREF,
+* both driven, never through a.
+xfv   vref  w     d     w     sg13_hv_pmos w=0.5u l=10u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfb   b     b     d     b     sg13_hv_pmos w=0.5u l=10u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ own well on b
+xdr   d     release vref w    sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds d at VREF while the restore runs
 
-* element 4
-xm4a n3    m4 m4 nw sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.19p ps=2.68u pd=0.38u  $ four elements for 1.8 TOhm at fast_hot
-xm4b b     m4 m4 nw sg13_hv_pmos w=1u l=10u ng=1 as=0.19p ad=0.34p ps=0.38u pd=2.68u
+* unity buffer, d to w
+xb1   x1    d     t     t     sg13_hv_pmos w=4u   l=2u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ thick oxide, no gate current on d
+xb2   w     w     t     t     sg13_hv_pmos w=4u   l=2u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 8 um2, offset moves R by e per 27 mV
+xb3   x1    x1    vss   vss   sg13_hv_nmos w=1u   l=2u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ thin oxide leaked 1 nA at fast_hot
+xb4   w     x1    vss   vss   sg13_hv_nmos w=1u   l=2u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xb5   t     vbp   vdd   vdd   sg13_lv_pmos w=1u   l=40u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1/200 of the unit
 
-* inner-node reset
-* An overload or the edge of a restore drives an element far from zero bias,
-* where it conducts, and its inner nodes follow by hundreds of millivolts.
-* Back at zero bias they drain onto the input node over tens of seconds and
-* move the output by up to 87 mV (tt, 5 s reversal). While the restore runs
-* (release low) each inner node is held at the well's VREF; a switch is p+ in
-* the stack's own well, so it adds no other kind of junction. With its gate at
-* 0 V (Vgs = -VREF) it is in weak inversion, 0.35 nS at ss and 0 C, which
-* empties 30 fF within a millisecond; released, Vgs = VDD - VREF turns it off.
-xr1    m1    release nw nw sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ smallest thick-oxide switch, fC of charge at its edge
-xr2    n1    release nw nw sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xr3    m2    release nw nw sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xr4    n2    release nw nw sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xr5    m3    release nw nw sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xr6    n3    release nw nw sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xr7    m4    release nw nw sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* The shared NWell's junction to the substrate loads only VREF and vss, so
-* it is left out of the netlist.
 .ends

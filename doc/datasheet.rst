@@ -349,10 +349,12 @@ settles to the OTA offset alone with a time constant R Cf, and mains
 common mode reaches both inputs alike. At the release the elements are
 turned off with their gates at ground. Every thick-oxide NMOS on the input
 nodes sits in one isolated p-well tied to VREF, so their junctions add no
-leakage. Through both phases a thick-oxide PMOS on each of the seven inner
-nodes of each pseudo-resistor stack holds that node at VREF, so the
-restore also empties the charge that an overload or the end of the hold
-phase leaves inside the stacks (section 6.3).
+leakage. Through both phases a thick-oxide switch in each pseudo-resistor
+opens its conduction path on the driven side and a second one holds its
+midpoint node at VREF, because the element conducts as sinh(v/2UT) and,
+with the output on a rail, would turn the settling loop into a resistive
+unity-gain loop that oscillates (Design Failure Notes, notes 8.6 and 8.7).
+At the release both close and open again together.
 
 The first phase starts only when a ready detector finds that the
 reference runs and that the supply leaves a replica of the LNA input
@@ -484,30 +486,27 @@ there.
 6.3 Overload and rst
 --------------------
 
-During both restore phases every inner node of the two pseudo-resistor
-stacks is held at VREF by a thick-oxide switch, so an overload leaves no
-charge inside the stacks. With the electrodes reversed for 60 s at tt, a
-pulse on rst brings the LNA output to 0.35 mV from VREF 1 ms after the
-release, and over the next 100 s it stays within 2.1 mV of VREF (1.7 mV
-at the end; ``make overload`` on the circuit of commit b521ebb, extracted
-core, tt, gmin=1e-18). Without
-the switches the same output ran to 87 mV from VREF after a 5 s overload
-and to 21.5 mV after a plain rst (Design Failure Notes, note 6.13); with
-them a 5 s overload on the schematic stays within 0.18 mV for 100 s. The
-switches return the inner nodes whatever charge they hold, but 60 s is the
-longest overload that was run.
+The pseudo-resistor has no floating inner node: its midpoint is a
+capacitive divider held at VREF through the restore and driven by a
+buffer otherwise, so rst leaves no charge inside it. ``make overload``
+(60 s of electrode reversal, then rst) was last run on the stack of commit
+b521ebb, where the output came back within 2.1 mV of VREF for 100 s after
+the release; it has not been run on the present element. Note that during
+an overload without rst the element sees the whole output excursion and
+conducts at megaohms, so the loop is not the one of normal use until the
+output is back in range.
 
-Without rst, a 300 mV step on one electrode keeps the output out of range
-until the stacks have moved the step's charge. While the output is at a
-rail the loop is open, and near zero bias each input node then settles
-with the stack's resistance times the whole input capacitance, about 101
-times the R Cf that sets the lower band edge. From the lower edges of
-section 4 this time constant is about 1.4 h at tt, 5.8 h at slow_cold and
-2.5 min at fast_hot, and the output needs about three of them to come back
-inside VREF plus or minus 150 mV. These are estimates from the ac bench,
-not transients: ``make recovery`` holds the transient bench for them, and
-its runs stopped in ngspice at fast_hot (0.70 s) and tt (8.4 s), so no
-transient figure exists (signoff/pending, recovery_runs).
+Without rst, a 300 mV step on one electrode drives the output to a rail.
+Near zero bias each input node settles with the element's resistance times
+the whole input capacitance, about 101 times the R Cf that sets the lower
+band edge: from the element's zero-bias resistance (150 TOhm, 548 TOhm and
+3.0 TOhm at tt, slow_cold and fast_hot, element bench) about 50 min, 3.1 h
+and 1 min. These are small-signal estimates. With the output on a rail the
+element conducts far harder and the recovery is faster, but no transient
+of it has run: ``make recovery`` holds the bench, whose earlier runs
+stopped in ngspice, and the model does not carry the element's
+large-signal current yet (signoff/pending, recovery_runs and
+model_element).
 
 Application note: pulse rst after every out-of-range output, for example
 after an electrode is connected or reversed, and after a defibrillation

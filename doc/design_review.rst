@@ -422,3 +422,172 @@ on the extracted core where a bench simulates the channel.
        replica recovers within the first phase.
      - Rows rst_offset and rst_tail (restore bench) and the drop rows of
        the ramps bench, every corner.
+
+4. Pseudo-resistor steady state
+===============================
+
+Cases 43 to 50 came from a review of commit d4c9322 that held the
+channel's stimuli for seconds. Cases 51 to 62 came from a review of the
+changed plan of the pseudo-resistor (attempt 2 of the Pseudo-Resistor
+Steady State, section 4), given only the specification and that plan, with
+small fixtures of the kit's devices; cases 59 to 62 are the checks in which
+it found no fault. Figures named schematic come from ``signoff sim
+--schematic`` of the working tree that the commit adding this section
+records; element bench figures are from the schematic cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 43
+     - The feedback stack rectifies the output swing. With the thd tone
+       held for 7.5 s at fast_hot the output settled 59.0 mV below VREF,
+       62.0 mV with 3 mVpp (make steady, extracted core, circuit of commit
+       69e1fd1).
+     - serious
+     - The pseudo-resistor's gate and well sit on a buffered midpoint of
+       its terminals (Pseudo-Resistor Steady State, section 1); the element
+       bench predicts 1.45 mV, 1.35 mV and 5.07 mV.
+     - Rows element_shift and element_repeat (element bench, every
+       corner); make steady.
+   * - 44
+     - An element whose gate alone follows the midpoint stays one-sided
+       through its source-to-well voltage.
+     - serious
+     - Gate and well are one node, w, driven to the midpoint.
+     - Element bench at 1 Hz, 100 Hz and 1 kHz, 125 mV and 150 mV.
+   * - 45
+     - A bootstrap network adds capacitance across Cf.
+     - serious
+     - The divider's share is 48.7 fF (ac run of the cell alone at tt, a
+       hand run); Cf is drawn at 10 um (152 fF).
+     - Rows gain and core_gain on the extracted core.
+   * - 46
+     - Raising the bias of the element on gn alone in the settling phase
+       swings the output with the mains current.
+     - serious
+     - Attempt 2 raised both sides together through a settling device in
+       each element; its settling loop oscillated (case 52) and it was
+       withdrawn. The restore keeps its matched settling elements on gp and
+       gn, which conduct alike, and the element is switched out while it
+       runs. The restore bench now releases at a mains peak and at a zero
+       crossing.
+     - Restore rows at mains_phase_deg 0 and 90.
+   * - 47
+     - Electrode drift rails the output at the cold corners, where the
+       lower edge is millihertz.
+     - serious
+     - Not fixed: the element is not current-biased, so its edge spans
+       1.5 mHz to 0.27 Hz. The datasheet states the tolerated drift for
+       each electrode and corner.
+     - Datasheet, section 4; ac bench's f_low_hz.
+   * - 48
+     - A step on inp recovers with 111 R Cf, hours at slow_cold.
+     - serious
+     - The datasheet states each electrode's recovery time constant from
+       the element's resistance. The model's recovery is not built yet.
+     - signoff/pending, recovery_runs and model_element.
+   * - 49
+     - Steady-state benches do not fit a sign-off run.
+     - serious
+     - The element bench is the sign-off figure; make steady holds the
+       channel for 7.5 s at fast_hot outside CI.
+     - Element bench rows; make steady.
+   * - 50
+     - A supply drop restarts the restore only through the timer node's
+       junction leakage, and no row judged the restart.
+     - minor
+     - Row drop_restart: the restore must release again at least 0.2 ms
+       after the supply returns, from a drop to zero and from a dip to
+       0.6 V. At tt on the schematic it released 8.66 ms and 9.12 ms after
+       the return.
+     - Row drop_restart (ramps bench, every corner).
+   * - 51
+     - An sg13_lv_pmos input pair would carry pA of gate current into gp
+       and gn, far more than the element can carry.
+     - serious if so built
+     - The LNA pair is sg13_hv_pmos (Design Review Table, case 1); the ac
+       bench prints the inputs' offset from VREF at every corner.
+     - ac bench, vinp_mv and vinn_mv.
+   * - 52
+     - The settling device's gate floats in the settling phase; at
+       fast_hot its short pull-up leaks 4.6 pA onto it, and at slow_cold
+       the settle line cannot reach the bias it needs. gp settles with
+       R (Cin + Cf), 27 ms at tt.
+     - serious
+     - Attempt 2 withdrawn; the restore keeps its separate settling
+       elements.
+     - Restore rows, every corner.
+   * - 53
+     - With the output 0.1 V to 0.3 V above VREF both feeds are reverse
+       biased and d departs from the midpoint by up to 68 mV, raising the
+       element's conductance up to 14 times.
+     - moderate
+     - Not changed. In normal use the output sits within millivolts of
+       VREF; the case applies during an overload, when the series switch
+       does not open. The fixture of the review showed it; no project run
+       repeats it.
+     - Not covered; make overload shows the recovery after rst.
+   * - 54
+     - The settling device's gate capacitor kicks w at the release.
+     - moderate
+     - Removed with attempt 2.
+     - None needed.
+   * - 55
+     - The divider and buffer attenuate the midpoint, about 1.1 mV of
+       shift per percent, and wiring on d adds about 1.5 mV per fF.
+     - serious
+     - Divider plates enlarged from 5 um to 8 um; the layout keeps d
+       short. The element bench uses the schematic cell, so d's extracted
+       wiring is not in its figure.
+     - Element bench; extracted capacitance of d in the layout report.
+   * - 56
+     - The buffer's offset moves the element's resistance by e every 26
+       to 30 mV (sigma 10.7 mV at fast_hot with a 2 um^2 pair), which can
+       put the lower edge near 0.87 Hz and limits the elements' CMRR term
+       to 80.8 dB.
+     - moderate
+     - The buffer pair is 4 um by 2 um (8 um^2), halving the sigma.
+     - Rows passband_low (corners) and cmrr over 30 samples at tt.
+   * - 57
+     - The feeds add noise through the divider: 1.00 to 1.20 uVrms for
+       both elements at fast_hot.
+     - minor
+     - Accepted.
+     - Rows noise and noise_stretch.
+   * - 58
+     - Before the buffer runs at power-up, w and d sit anywhere, and a
+       supply step couples into w.
+     - moderate
+     - d is held at VREF through the whole restore, which runs at every
+       power-up and after every drop below the ready threshold.
+     - Restore, ramps and drop rows.
+   * - 59
+     - Checked: the buffer's input range at slow_cold covers 0.22 V to
+       0.62 V.
+     - none
+     - None needed.
+     - Review fixture only.
+   * - 60
+     - Checked: a settling device of 1 to 3 GOhm adds phase lead to the
+       LNA loop in the settling phase.
+     - none
+     - None needed.
+     - Row lna_restore_pm.
+   * - 61
+     - Checked: the gain error of the divider's frequency dependence is
+       below 0.01 dB.
+     - none
+     - None needed.
+     - Row gain.
+   * - 62
+     - Checked: GIDL of the settling and reset devices is negligible in
+       the kit's model.
+     - none
+     - None needed.
+     - Review fixture only.

@@ -595,3 +595,97 @@ The first testbench read the stimulus in a while loop left by break. In
 Verilator 5.046 the step count printed after the loop was 0 although every
 step ran and the response matched Icarus, so the loop now tests the value
 that $fscanf returns and has no break.
+
+8. Pseudo-resistor steady state
+===============================
+
+8.1 The stack rectified the output swing
+----------------------------------------
+
+The first cut's pseudo-resistor was four diode-connected sg13_hv_pmos pairs
+in series with their wells on VREF. An inner node next to the swinging end
+sat on gate and well capacitance, followed the swing one way through its
+half-element and peak-detected it, so the stack passed a net current toward
+gn and the loop moved the output until it passed none. With the thd tone
+held for 7.5 s at fast_hot the output settled 59.0 mV below VREF, and
+62.0 mV with 3 mVpp (make steady, extracted core, circuit of commit
+69e1fd1). The element now conducts through one device whose gate and well
+sit on a buffered midpoint of its terminals (Pseudo-Resistor Steady State,
+section 1).
+
+8.2 A bootstrapped well sank below its terminals
+------------------------------------------------
+
+The first replacement bootstrapped the element's gate and well with MIM
+capacitors from both terminals and fed their DC through devices, as the
+plan had it. The well's junction to the substrate leaks about 0.1 pA at
+70 C (the kit's deep n-well diode over the drawn well), which the feed
+could not carry, so the well sat 0.18 V below the terminals. Each terminal
+then fed it 82 fA through its own forward-biased junction, and the element
+bench read 236 mV at 1 Hz at fast_hot. A unity buffer now drives the well
+from the capacitive midpoint, whose node carries only MIM plates and
+thick-oxide gates.
+
+8.3 A MIM capacitor's series resistor hid femtoamperes
+------------------------------------------------------
+
+The first element bench held the quiet terminal at VREF through a voltage
+source and read its current. The kit's cap_cmim has a 55 mOhm resistor in
+its plus lead, and across 18 S a current on a node at 0.37 V is resolved
+only to about 1 fA in double precision. An ideal midpoint drive, which must
+give zero, read 16.5 mV with a divider capacitor on the quiet terminal,
+and the result changed sign with the time step. The fixture's ground is
+now the quiet terminal (every other source is shifted by -VREF), and the
+same drive reads 0.27 mV.
+
+8.4 A false DC state at slow_cold
+---------------------------------
+
+Solved at once with an offset on the swinging terminal, Newton's method
+found a second DC state at slow_cold for offsets as small as 0.3 mV: the
+buffer's output 92 mV above the terminals and 48 pA into the quiet one.
+The secant search then jumped between states. The offset now ramps in over
+the first period from the zero-offset DC state, which is unique.
+
+8.5 Control sources failed at tight abstol
+------------------------------------------
+
+With abstol at 1e-17 A the element bench stopped with timestep too small at
+the branches of the voltage sources on hold, holdb and releaseb, which
+carry only junction currents. The cell's control pins are now tied to the
+fixture's supplies in the netlist, and the settle line to its own resistor.
+
+8.6 The settling device made the restore loop oscillate
+-------------------------------------------------------
+
+Attempt 2 moved the restore's settling into the pseudo-resistor: a device
+in the same well, its gate charged while the restore held and then
+floating on a capacitor to w. It met the element bench (4.0 mV worst at
+fast_hot) but the settling loop oscillated between the rails, and the
+power-on release left the output 230 mV from VREF at fast_hot (restore
+bench, schematic). With gate and well at the midpoint the device conducts
+as sinh(v/2UT), so with the output on a rail it falls to megaohms and the
+loop becomes a unity-gain resistive loop around the input node's 20 pF.
+The attempt was withdrawn and the restore keeps its separate settling
+elements.
+
+8.7 The element itself made the restore loop oscillate
+------------------------------------------------------
+
+With the settling device gone, the main element still conducts as
+sinh(v/2UT). The output leaves the rail only as the settling elements pull
+it back, and on the way the element clamped it to gn and the loop
+oscillated again: 314 mV to 481 mV from VREF after the power-on release at
+fast_hot, 526 mV after a supply drop at tt, and 2.6 % THD at tt (schematic
+runs). An NMOS switch in series on the driven side now opens the element
+for the whole restore; with it the same runs gave 0.13 mV, 0.03 mV and
+0.054 %. An overload without rst still puts the element at low resistance.
+
+8.8 The committed capacitor netlist was stale
+---------------------------------------------
+
+The generator's Cf size was changed, but the sign-off reads
+cells/sasexg_capfb.spice, the committed output of tools/gen_capfb.py, and
+make generate writes only build/gen. The schematic gain read 39.06 dB
+until the netlist in cells/ was written again; the generator's output must
+be written to both.

@@ -9,7 +9,7 @@ import klayout.db as db
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
-from gen_capfb import COLUMNS, ROWS, core_map  # noqa: E402
+from gen_capfb import CF_SIDE_UM, COLUMNS, ROWS, UNIT_SIDE_UM, core_map  # noqa: E402
 
 OUTPUT = os.path.join(ROOT, "build", "gds", "sasexg_lna.gds")
 
@@ -163,7 +163,6 @@ def gate_bar(x1, x2, y, transform=None):
 # gn stripes of column j mirror those of column 13 - j about x = 0.
 
 PITCH = 13.5
-SIDE = 11.5
 X0 = -(COLUMNS + 2) * PITCH / 2
 Y0 = 0.0
 ROLES = core_map()
@@ -185,7 +184,8 @@ def yc(i):
 
 for i in range(ROWS + 2):
     for j in range(COLUMNS + 2):
-        pcell("cmim", {"w": "11.5u", "l": "11.5u"}, xc(j) - SIDE / 2, yc(i) - SIDE / 2)
+        side = CF_SIDE_UM if role(i, j) in ("cfp", "cfn") else UNIT_SIDE_UM
+        pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, xc(j) - side / 2, yc(i) - side / 2)
 
 # dummy ring plates joined on Metal5 and TopMetal1
 TOP_Y = Y0 + (ROWS + 2) * PITCH
@@ -259,90 +259,7 @@ box("m4", DROP - 0.3, BUS["gp"] + 0.3, DROP + 0.3, -98.8)
 
 
 # -----------------------------------------------------------------------------
-# Pseudo-resistor stacks
-# -----------------------------------------------------------------------------
-# Eight sg13_hv_pmos fingers in one strip; each gate pair is tied to the strip
-# between its fingers. xrp is the mirror image of xrn about x = 0.
-
-STACK_Y = -22.0
-FINGER = 10.38
-
-
-def stack_frame(mirror):
-    """Frame of one stack: origin at its first strip, xrp mirrored about x = 0."""
-    origin = -6.0 if mirror else 6.0
-    return db.DCplxTrans(1, 180, True, origin, STACK_Y) if mirror else db.DCplxTrans(1, 0, False, origin, STACK_Y)
-
-
-def pseudo_resistor(mirror):
-    sign = -1 if mirror else 1
-    origin = sign * 6.0
-    transform = stack_frame(mirror)
-    pcell("pmosHV", {"w": "8u", "l": "10u", "ng": "8"}, origin, STACK_Y, mirror)
-    for element in range(4):
-        middle = 0.15 + FINGER * (2 * element + 1)
-        box("poly", 0.34 + FINGER * 2 * element, 1.18, 10.34 + FINGER * (2 * element + 1), 1.62, transform)
-        box("cont", middle - 0.08, 1.32, middle + 0.08, 1.48, transform)
-        box("m1", middle - 0.08, 0.9, middle + 0.08, 1.53, transform)
-    box("nwell", -0.62, -2.31, 83.96, 1.62, transform)
-    box("activ", 0.0, -2.0, 83.34, -1.2, transform)
-    box("m1", 0.0, -2.0, 83.34, -1.2, transform)
-    contacts(0.0, -2.0, 83.34, -1.2, transform)
-    return origin + sign * 0.15, origin + sign * (0.15 + 8 * FINGER)
-
-
-GP_A, VREF_B = pseudo_resistor(True)
-GN_A, FB_B = pseudo_resistor(False)
-for drop, strip in ((-DROP, GP_A), (DROP, GN_A)):
-    stack("m1", "m4", drop, STACK_Y + 0.5)
-    wire("m1", 0.3, (drop, STACK_Y + 0.5), (strip, STACK_Y + 0.5))
-for x, net in ((xc(COLUMNS // 2), "vref"), (xc(COLUMNS // 2 + 1), "fb")):
-    end = VREF_B if net == "vref" else FB_B
-    wire("m3", 0.6, (x, Y0 - 11.7), (x, -17.0), (end, -17.0))
-    stack("m1", "m3", end, -17.0)
-    wire("m1", 0.3, (end, -17.0), (end, STACK_Y + 0.5))
-# wells of both stacks on one vref line
-box("m2", VREF_B, -23.9, FB_B, -23.3)
-for x1, x2 in ((VREF_B, -6.0), (6.0, FB_B)):
-    cuts("via1", min(x1, x2) + 1, -23.9, max(x1, x2) - 1, -23.3, 0.19, 2.0, 0.06)
-stack("m2", "m3", -80.0, -23.6)
-wire("m3", 0.6, (-80.0, -23.6), (-80.0, -17.0))
-
-# inner-node resets: under each inner strip a thick-oxide PMOS from the strip
-# to the well tap (VREF), in the stack's own well, gates on one release line
-RESET_Y = -4.5  # below the well tap, in the stack's frame
-
-
-def inner_resets(mirror):
-    transform = stack_frame(mirror)
-
-    def at(x, y):
-        point = transform * db.DPoint(x, y)
-        return point.x, point.y
-
-    box("nwell", -0.62, RESET_Y - 0.62, 83.96, -2.31, transform)
-    for strip_index in range(1, 8):
-        strip = 0.15 + FINGER * strip_index
-        x = strip - 0.98  # drain strip of the switch under the stack strip
-        pcell("pmosHV", {"w": "0.5u", "l": "0.45u", "ng": "1"}, *at(x, RESET_Y), mirror)
-        gate_bar(x + 0.34, x + 0.79, RESET_Y - 0.62, transform)
-        box("via1", x + 0.47, RESET_Y - 0.495, x + 0.66, RESET_Y - 0.305, transform)
-        box("m1", x + 0.07, RESET_Y, x + 0.23, -1.6, transform)
-        box("m1", strip - 0.08, RESET_Y + 0.5, strip + 0.08, RESET_Y + 1.0, transform)
-        stack("m1", "m3", *at(strip, RESET_Y + 1.0))
-        stack("m1", "m3", *at(strip, 0.5))
-        wire("m3", 0.3, at(strip, RESET_Y + 1.0), at(strip, 0.5))
-    return at(0.15 + FINGER * 7 - 0.415, RESET_Y - 0.4)
-
-
-RESET_LEFT = inner_resets(True)
-RESET_RIGHT = inner_resets(False)
-wire("m2", 0.3, (-95.0, RESET_LEFT[1]), RESET_RIGHT)
-stack("m2", "m3", -95.0, RESET_LEFT[1])
-
-
-# -----------------------------------------------------------------------------
-# Restore switches and settling element, one isolated p-well at vref
+# Restore switches and settling elements, one isolated p-well at vref
 # -----------------------------------------------------------------------------
 
 ISLAND = (-24.0, -52.0, 24.0, -30.0)
@@ -353,6 +270,18 @@ box("nbl", ISLAND[0] + 0.4, ISLAND[1] + 0.4, ISLAND[2] - 0.4, ISLAND[3] - 0.4)
 tap_ring(ISLAND[0] + 0.5, ISLAND[1] + 0.5, ISLAND[2] - 0.5, ISLAND[3] - 0.5)
 box("tgo", -21.0, -49.0, 21.0, -33.0)
 tap(-20.0, BASE - 1.3, 20.0, BASE - 0.5)
+
+# lines below the island: layer, y
+LINES = {
+    "vdd":     ("m2", -54.8),
+    "vbp":     ("m5", -58.3),
+    "hold":    ("m5", -60.0),
+    "release": ("m5", -61.5),
+}
+VR_Y     = -62.8     # replica gate to xep, Metal3
+VG_Y     = -63.8     # element gate from xep and xed, Metal2
+RETURN_Y = -46.5     # element b ends out of the island, Metal2
+B_X      = 44.53     # b lane of each pseudo-resistor, over the b end of xm
 
 
 def hv_nmos(key, x, mirror):
@@ -378,27 +307,24 @@ for mirror in (False, True):
     gate_x = (strips[0] + strips[1]) / 2
     wire("m1", 0.3, (gate_x, top_y + 0.4), (sign * 18.5, top_y + 0.4))
     stack("m1", "m3", sign * 18.5, top_y + 0.4)
-    wire("m3", 0.6, (sign * 18.5, top_y + 0.4), (sign * 18.5, -60.0))
-    stack("m3", "m5", sign * 18.5, -60.0)
+    wire("m3", 0.6, (sign * 18.5, top_y + 0.4), (sign * 18.5, LINES["hold"][1]))
+    stack("m3", "m5", sign * 18.5, LINES["hold"][1])
 
-    # settling element: gp to vref, gn to fb
+    # settling element: drain on the switch drain, source out to its side's b lane
+    # Both ends leave the island alike, so gp and gn see the same wiring.
     strips, top_y = hv_nmos("xe" if mirror else "xf", sign * 12.5, mirror)
     strip_via(strips[0], BASE + 0.1, BASE + 0.4)
     wire("m2", 0.3, (strips[0], BASE + 0.25), (sign * (16.13 - 0.98), BASE + 0.25))
-    if mirror:
-        strip_via(strips[-1], BASE + 0.1, BASE + 0.4)
-        stack("m2", "m3", strips[-1], -44.5)
-        wire("m2", 0.3, (strips[-1], BASE + 0.25), (strips[-1], -44.5))
-        wire("m3", 0.6, (strips[-1], -44.5), (4.0, -44.5), (4.0, -17.0), (xc(COLUMNS // 2 + 1), -17.0))
-    else:
-        box("m1", strips[-1] - 0.08, BASE - 0.5, strips[-1] + 0.08, BASE)
-wire("m5", 0.6, (-18.5, -60.0), (SO_X + 0.405, -60.0))
-label("hold", "m5", 0.0, -60.0)
+    strip_via(strips[-1], BASE + 0.1, BASE + 0.4)
+    wire("m2", 0.3, (strips[-1], BASE + 0.25), (strips[-1], RETURN_Y), (sign * B_X, RETURN_Y))
+    stack("m2", "m3", sign * B_X, RETURN_Y)
+
+# element gates, vg, down to xep and xed
 wire("m1", 0.3, (-4.3, BASE + 0.9), (4.3, BASE + 0.9))
 wire("m1", 0.3, (7.5, BASE + 0.9), (7.5, BASE + 1.8))
-stack("m1", "m3", 7.5, BASE + 1.8)
-wire("m3", 0.6, (7.5, BASE + 1.8), (7.5, -63.5))
-stack("m2", "m3", 7.5, -63.5)
+stack("m1", "m4", 7.5, BASE + 1.8)
+wire("m4", 0.6, (7.5, BASE + 1.8), (7.5, VG_Y))
+stack("m2", "m4", 7.5, VG_Y)
 
 # replica below the tap, centred, drains tied to its gates
 REPLICA = BASE - 2.3
@@ -415,11 +341,224 @@ for k in range(REPLICA_FINGERS + 1):
         box("m1", strip - 0.08, REPLICA - 0.4, strip + 0.08, REPLICA)
 wire("m1", 0.3, (-7.5, REPLICA - 0.4), (-7.5, REPLICA - 1.3))
 stack("m1", "m3", -7.5, REPLICA - 1.3)
-wire("m3", 0.6, (-7.5, REPLICA - 1.3), (-7.5, -62.0), (-112.85, -62.0))
 
-# island taps: ptap to vref, ring to vdd
-stack("m1", "m3", -19.6, BASE - 0.9)
-wire("m3", 0.6, (-19.6, BASE - 0.9), (-19.6, -28.0), (-80.0, -28.0), (-80.0, -23.6))
+
+# -----------------------------------------------------------------------------
+# Pseudo-resistors
+# -----------------------------------------------------------------------------
+# One element on each side, drawn in the frame of xrn (gn, x > 0) and
+# mirrored about x = 0 for xrp (gp). The a end of each element (xm and the
+# bottom plate of xcda) sits on the input drop; the hold and release lines
+# keep 15 um from it and cross the drops once, below the island.
+#
+# Node d is one Metal1 bar at D_X that touches xfv, xdr, xfb and the gate of
+# xb1, and one via stack up to the Metal5 bottom plate of xcdb. Both dividers
+# sit on an n-well tied to w, which follows d, and the bar crosses the
+# substrate only in the two well gaps. Apart from the devices' own terminals,
+# no line runs beside the bar or under the dividers.
+# Magic still books about 0.5 fF of each d plate to the substrate whatever
+# lies below it; a Metal4 plate tied to w under both dividers did not move it.
+
+# device: PCell, total width and length in um, fingers, origin in the xrn frame
+# xb12 is xb1 (gate d) and xb2 (gate w) on one shared t strip, xb34 is xb3 and
+# xb4 on one shared vss strip.
+ELEMENT = {
+    "xm":   ("pmosHV", 0.5, 40.0,  1,  4.0,  -16.0),
+    "xsw":  ("nmosHV", 2.0,  0.45, 1, 47.6,  -17.2),
+    "xfv":  ("pmosHV", 0.5, 10.0,  1, 27.0,  -19.5),
+    "xdr":  ("pmosHV", 0.5,  0.45, 1, 27.0,  -22.0),
+    "xfb":  ("pmosHV", 0.5, 10.0,  1, 27.0,  -25.6),
+    "xb12": ("pmosHV", 8.0,  2.0,  2, 26.5,  -32.7),
+    "xb34": ("nmosHV", 2.0,  2.0,  2, 26.5,  -36.8),
+    "xb5":  ("pmos",   1.0, 40.0,  1, 28.88, -41.5),
+}
+
+# capacitor: side in um, origin of its MIM in the xrn frame
+ELEMENT_CAPS = {
+    "xcda": (8.0,  3.2, -27.0),
+    "xcdb": (8.0, 14.8, -27.0),
+}
+
+# wells: net, box in the xrn frame, ThickGateOx over it
+# The first w box is the shield under both dividers. xb5 is 40 um long, so
+# its well gets a second tap strip above it for LU.a.
+WELLS = [
+    ("w",    2.4,  -28.2,  24.0, -14.88, False),
+    ("w",    3.38, -22.62, 45.3, -14.88, True),
+    ("b",   26.38, -26.22, 45.6, -24.48, True),
+    ("b",   43.3,  -26.27, 45.7, -24.43, True),
+    ("t",   25.88, -33.32, 33.9, -28.08, True),
+    ("vdd", 28.5,  -42.3,  71.8, -39.9,  False),
+    ("vdd", 35.5,  -42.3,  71.8, -38.7,  False),
+]
+
+RAIL_Y    = -13.6       # b rail, joined to the vref or fb column
+RAIL_X    = -xc(COLUMNS // 2)
+D_X       = 27.15       # d bar
+D_Y       = -20.75      # d via stack, between xfv and xdr
+VREF_X    = 38.0        # vref lane from xfv and xdr to the island tap
+VREF_Y    = -21.75
+W_X       = 33.0        # w lane from the buffer to the element gates
+RELEASE_X = 48.165      # release lane from xsw and xdr
+VSS_X     = 27.0        # vss lane from the buffer sinks
+VDD_X     = 70.6        # vdd lane from xb5
+VBP_X     = 51.0        # vbp lane from xb5
+VSS_TOP   = 53.5        # vss from the xsw tap up to the array bus, clear of its stripes
+CAP_B_X   = 18.8        # xcdb top plate up to the b rail
+
+
+def pseudo_resistor(sign):
+    """Draws one element; sign -1 draws xrp (gp), +1 xrn (gn)."""
+    mirror = sign < 0
+    frame = db.DCplxTrans(1, 180, True, 0, 0) if mirror else None
+
+    def at(x, y):
+        return sign * x, y
+
+    def part(layer, x1, y1, x2, y2):
+        box(layer, x1, y1, x2, y2, frame)
+
+    def path(layer, width, *points):
+        wire(layer, width, *[at(*point) for point in points])
+
+    def hop(lower, upper, x, y):
+        stack(lower, upper, *at(x, y))
+
+    def strip(x, y1, y2):
+        strip_via(sign * x, y1, y2)
+
+    def well_tap(x1, y1, x2, y2, p_type=False):
+        tap(sign * x1, y1, sign * x2, y2, p_type)
+
+    strips = {}
+    for key, (name, width, length, fingers, x, y) in ELEMENT.items():
+        pcell(name, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers)}, sign * x, y, mirror)
+        strips[key] = [x + 0.15 + (length + 0.38) * k for k in range(fingers + 1)]
+    for side, x, y in ELEMENT_CAPS.values():
+        pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, sign * x, y, mirror)
+    for net, x1, y1, x2, y2, thick in WELLS:
+        part("nwell", x1, y1, x2, y2)
+        if thick:
+            part("tgo", x1, y1, x2, y2)
+    part("tgo", 25.88, -37.32, 33.9, -33.32)
+
+    # a: xm and the xcda bottom plate onto the drop
+    a = strips["xm"][0]
+    part("m1", a - 0.08, -17.2, a + 0.08, -16.0)
+    strip(a, -17.2, -16.8)
+    path("m2", 0.3, (DROP, -17.0), (a, -17.0))
+    hop("m2", "m4", DROP, -17.0)
+    part("m5", DROP - 0.3, -23.3, 3.0, -22.7)
+    cuts("via4", DROP - 0.3, -23.3, DROP + 0.3, -22.7, 0.19, 0.22, 0.06, frame)
+
+    # xsw: bm from xm, b up to the rail, tap on the vss bus of the array
+    bm, b = strips["xsw"]
+    path("m1", 0.3, (strips["xm"][1], -15.75), (bm, -15.75))
+    part("m1", b - 0.08, -15.2, b + 0.08, RAIL_Y + 0.3)
+    hop("m1", "m3", b, RAIL_Y)
+    well_tap(49.4, -17.2, 50.2, -15.2, p_type=True)
+    path("m1", 0.3, (49.8, -16.2), (VSS_TOP, -16.2))
+    hop("m1", "m4", VSS_TOP, -16.2)
+    path("m4", 0.6, (VSS_TOP, -16.2), (VSS_TOP, BUS["vss_lower"]))
+    hop("m3", "m4", VSS_TOP, BUS["vss_lower"])
+
+    # b: rail, xcdb top plate, and the lane down to xfb and the island
+    path("m3", 0.6, (RAIL_X, RAIL_Y), (b, RAIL_Y))
+    hop("m3", "tm1", CAP_B_X, RAIL_Y)
+    part("tm1", CAP_B_X - 1.3, -19.5, CAP_B_X + 1.3, RAIL_Y)
+    path("m3", 0.6, (B_X, RAIL_Y), (B_X, RETURN_Y))
+
+    # xfb: gate, drain and well on b
+    gate_bar(30.0, 37.34, -26.22, frame)
+    part("m1", 37.27, -26.15, 37.61, -25.2)
+    well_tap(44.0, -25.65, 45.0, -25.05)
+    path("m1", 0.3, (strips["xfb"][1], -25.35), (B_X, -25.35))
+    hop("m1", "m3", B_X, -25.35)
+
+    # d: bar, via stack and the plates of both dividers
+    # The xcda top plate reaches xcdb's bottom plate through one TopVia1 in
+    # the gap between them, outside both MIMs.
+    part("m1", D_X - 0.08, -28.45, D_X + 0.08, -19.0)
+    hop("m1", "m4", D_X, D_Y)
+    part("m5", 23.3, D_Y - 0.3, D_X + 0.3, D_Y + 0.3)
+    cuts("via4", D_X - 0.3, D_Y - 0.3, D_X + 0.3, D_Y + 0.3, 0.19, 0.22, 0.06, frame)
+    part("tm1", 10.5, -24.3, 13.3, -21.7)
+    part("m5", 12.1, -23.5, 14.3, -22.5)
+    part("tv1", 12.4, -23.21, 12.82, -22.79)
+    gate_bar(26.84, 27.6, -28.52, frame)
+
+    # w: xm and xfv gates, well taps, the lane down to the buffer
+    gate_bar(6.6, 31.0, -16.62, frame)
+    gate_bar(29.0, 37.34, -18.82, frame)
+    well_tap(6.6, -17.8, 7.6, -17.2)
+    path("m1", 0.3, (7.1, -16.4), (7.1, -17.5))
+    well_tap(30.0, -17.8, 31.0, -17.2)
+    path("m1", 0.3, (30.5, -16.4), (30.5, -18.6))
+    hop("m1", "m3", W_X, -18.6)
+    path("m3", 0.6, (W_X, -18.6), (W_X, -34.2))
+    hop("m1", "m3", W_X, -34.2)
+
+    # vref: xdr and xfv, down the lane to the island tap
+    path("m1", 0.3, (strips["xdr"][1], VREF_Y), (VREF_X, VREF_Y), (VREF_X, -19.25), (strips["xfv"][1], -19.25))
+    hop("m1", "m3", VREF_X, VREF_Y)
+    path("m3", 0.6, (VREF_X, VREF_Y), (VREF_X, BASE - 0.9), (19.6, BASE - 0.9))
+    hop("m1", "m3", 19.6, BASE - 0.9)
+
+    # release: xsw gate, and xdr gate contacted clear of the d bar
+    gate_bar(47.94, 48.39, -17.82, frame)
+    path("m1", 0.3, (RELEASE_X, -17.6), (RELEASE_X, -22.4))
+    part("poly", 27.34, -22.62, 29.2, -22.18)
+    cuts("cont", 28.79, -22.55, 29.09, -22.25, 0.16, 0.21, 0.0, frame)
+    part("m1", 28.79, -22.55, 29.09, -22.25)
+    path("m1", 0.3, (28.94, -22.4), (RELEASE_X, -22.4))
+    hop("m1", "m4", RELEASE_X, -22.4)
+    path("m4", 0.6, (RELEASE_X, -22.4), (RELEASE_X, LINES["release"][1]))
+    hop("m4", "m5", RELEASE_X, LINES["release"][1])
+
+    # buffer pair: x1 left, t middle, w right
+    x1, t, w = strips["xb12"]
+    gate_bar(29.22, 31.22, -33.32, frame)
+    part("m1", 31.15, -33.25, w + 0.08, -32.95)
+    part("m1", w - 0.08, -35.8, w + 0.08, -32.7)
+    path("m1", 0.3, (w, -34.2), (W_X, -34.2))
+    well_tap(32.4, -31.0, 33.2, -29.6)
+    strip(t, -30.5, -30.1)
+    hop("m1", "m2", 32.8, -30.3)
+    path("m2", 0.3, (t, -30.3), (32.8, -30.3))
+    path("m2", 0.3, (t, -30.3), (t, -41.0))
+    strip(strips["xb5"][0], -41.2, -40.8)
+
+    # buffer sinks: x1 diode and w, sources on the substrate tap
+    gate_bar(26.84, 31.22, -35.62, frame)
+    part("m1", x1 - 0.08, -35.8, x1 + 0.08, -32.7)
+    part("m1", x1 - 0.08, -35.55, 26.91, -35.25)
+    part("m1", t - 0.08, -37.7, t + 0.08, -36.8)
+    well_tap(26.5, -38.5, 31.5, -37.7, p_type=True)
+    hop("m1", "m4", VSS_X, -38.1)
+    path("m4", 0.6, (VSS_X, -38.1), (VSS_X, -65.1))
+    hop("m1", "m4", VSS_X, -65.1)
+
+    # xb5: vbp gate, vdd source with the well taps
+    gate_bar(VBP_X - 1.0, VBP_X + 1.0, -42.12, frame)
+    hop("m1", "m3", VBP_X, -41.9)
+    path("m3", 0.6, (VBP_X, -41.9), (VBP_X, LINES["vbp"][1]))
+    hop("m3", "m5", VBP_X, LINES["vbp"][1])
+    well_tap(VDD_X - 0.4, -41.5, VDD_X + 0.4, -40.5)
+    well_tap(36.0, -39.6, VDD_X + 0.4, -39.1)
+    part("m1", VDD_X - 0.4, -40.5, VDD_X + 0.4, -39.6)
+    path("m1", 0.3, (strips["xb5"][1], -41.0), (VDD_X, -41.0))
+    hop("m1", "m3", VDD_X, -41.0)
+    path("m3", 0.6, (VDD_X, -41.0), (VDD_X, LINES["vdd"][1]))
+    hop("m2", "m3", VDD_X, LINES["vdd"][1])
+
+
+for sign in (-1, 1):
+    pseudo_resistor(sign)
+
+# b rails: gp on the vref column and the vref lane, gn on the fb column
+wire("m3", 0.6, (xc(COLUMNS // 2), Y0 - 11.7), (xc(COLUMNS // 2), RAIL_Y))
+wire("m3", 0.6, (-VREF_X, VREF_Y), (-VREF_X, RAIL_Y))
+wire("m3", 0.6, (xc(COLUMNS // 2 + 1), Y0 - 11.7), (xc(COLUMNS // 2 + 1), RAIL_Y))
 
 
 # -----------------------------------------------------------------------------
@@ -610,8 +749,12 @@ label("out", "m4", CAP_X + 26.0, -275.0)
 
 
 # -----------------------------------------------------------------------------
-# Element bias and output switch
+# Element bias, output switch and shared lines
 # -----------------------------------------------------------------------------
+
+# vbp from the load gate
+stack("m1", "m5", -146.0, -147.5)
+wire("m1", 0.3, (-146.0, LOAD_Y + 10.4), (-146.0, -147.5))
 
 # xeb, drain on the left, across the gap between island and pair
 EB_Y = -57.0
@@ -623,13 +766,13 @@ box("m1", 99.5, -55.2, 100.27, -54.4)
 box("poly", 98.5, EB_Y - 0.62, 99.66, EB_Y - 0.18)
 cuts("cont", 98.5, EB_Y - 0.62, 99.66, EB_Y - 0.18, 0.16, 0.21, 0.07)
 box("m1", 98.5, EB_Y - 0.62, 99.66, EB_Y - 0.32)
-stack("m1", "m5", 99.08, -58.3)
-wire("m5", 0.6, (99.08, -58.3), (-146.0, -58.3), (-146.0, -147.5))
-stack("m1", "m5", -146.0, -147.5)
-wire("m1", 0.3, (-146.0, LOAD_Y + 10.4), (-146.0, -147.5))
+stack("m1", "m5", 99.08, LINES["vbp"][1])
+wire("m5", 0.6, (99.08, LINES["vbp"][1]), (-146.0, LINES["vbp"][1]), (-146.0, -147.5))
+label("vbp", "m5", 0.0, LINES["vbp"][1])
 
 # element bias switches
 EP_X, ED_X, SWITCH_Y = -113.0, -125.0, -59.0
+BIAS_RELEASE_X = -110.0
 restore_device("xep", EP_X, SWITCH_Y)
 restore_device("xed", ED_X, SWITCH_Y)
 tap(ED_X, SWITCH_Y - 2.5, ED_X + 1.18, SWITCH_Y - 1.7)
@@ -641,23 +784,29 @@ for key, x in (("xep", EP_X), ("xed", ED_X)):
     wire("m1", 0.3, (x + 0.34 + length / 2, SWITCH_Y + 0.9), (x + 0.34 + length / 2, -56.0))
     stack("m1", "m3", x + 0.34 + length / 2, -56.0)
     strip_via(x + 0.53 + length, SWITCH_Y + 0.05, SWITCH_Y + 0.45)
-    wire("m2", 0.3, (x + 0.53 + length, SWITCH_Y + 0.25), (x + 0.53 + length, -63.5))
-EP_GATE = EP_X + 0.34 + RESTORE["xep"][2] / 2
+    wire("m2", 0.3, (x + 0.53 + length, SWITCH_Y + 0.25), (x + 0.53 + length, VG_Y))
 ED_GATE = ED_X + 0.34 + RESTORE["xed"][2] / 2
-wire("m3", 0.6, (ED_GATE, -56.0), (EP_GATE, -56.0), (-95.0, -56.0), (-95.0, RESET_LEFT[1]))
-label("release", "m3", ED_GATE, -56.0)
-wire("m2", 0.3, (ED_X + 0.53 + RESTORE["xed"][2], -63.5), (7.5, -63.5))
-wire("m1", 0.3, (EP_X + 0.15, SWITCH_Y), (EP_X + 0.15, -62.0))
-stack("m1", "m3", EP_X + 0.15, -62.0)
-wire("m1", 0.3, (-100.19, EB_Y), (-100.19, -62.0))
-stack("m1", "m3", -100.19, -62.0)
+wire("m2", 0.3, (ED_X + 0.53 + RESTORE["xed"][2], VG_Y), (7.5, VG_Y))
+wire("m1", 0.3, (EP_X + 0.15, SWITCH_Y), (EP_X + 0.15, VR_Y))
+stack("m1", "m3", EP_X + 0.15, VR_Y)
+wire("m1", 0.3, (-100.19, EB_Y), (-100.19, VR_Y))
+stack("m1", "m3", -100.19, VR_Y)
+wire("m3", 0.6, (-7.5, REPLICA - 1.3), (-7.5, VR_Y), (EP_X + 0.15, VR_Y))
+
+# release: xep and xed gates, then both xdr
+wire("m3", 0.6, (ED_GATE, -56.0), (BIAS_RELEASE_X, -56.0), (BIAS_RELEASE_X, LINES["release"][1]))
+stack("m3", "m5", BIAS_RELEASE_X, LINES["release"][1])
+wire("m5", 0.6, (BIAS_RELEASE_X, LINES["release"][1]), (RELEASE_X, LINES["release"][1]))
+label("release", "m5", 0.0, LINES["release"][1])
 
 # output switch, outside the island
 restore_device("xso", SO_X, SO_Y)
 gate_bar(SO_X + 0.255, SO_X + 0.555, SO_Y + 2.18)
 wire("m1", 0.3, (SO_X + 0.405, SO_Y + 2.4), (SO_X + 0.405, -55.5))
 stack("m1", "m5", SO_X + 0.405, -55.5)
-wire("m5", 0.6, (SO_X + 0.405, -55.5), (SO_X + 0.405, -60.0))
+wire("m5", 0.6, (SO_X + 0.405, -55.5), (SO_X + 0.405, LINES["hold"][1]))
+wire("m5", 0.6, (-18.5, LINES["hold"][1]), (SO_X + 0.405, LINES["hold"][1]))
+label("hold", "m5", 0.0, LINES["hold"][1])
 strip_via(SO_X + 0.15, SO_Y + 0.3, SO_Y + 1.7)
 stack("m1", "m2", 19.6, BASE - 0.9)
 wire("m2", 0.3, (19.6, BASE - 0.9), (SO_X - 1.0, BASE - 0.9), (SO_X - 1.0, SO_Y + 1.0), (SO_X + 0.15, SO_Y + 1.0))
@@ -672,10 +821,10 @@ stack("m4", "m5", 110.5, MIRROR_BOTTOM + 1.0)
 # Supplies
 # -----------------------------------------------------------------------------
 
-# vdd: load tap, xeb well tap and the island ring
+# vdd: load tap, xeb well tap, both elements and the island ring
 box("m1", LOAD_X - 2.3, LOAD_Y - 1.9, LOAD_X, LOAD_Y - 1.3)
 stack("m1", "m2", -152.0, LOAD_Y - 1.6)
-wire("m2", 0.6, (-152.0, LOAD_Y - 1.6), (-152.0, -54.8), (-99.5, -54.8))
+wire("m2", 0.6, (-152.0, LOAD_Y - 1.6), (-152.0, LINES["vdd"][1]), (VDD_X, LINES["vdd"][1]))
 cuts("via1", -99.8, -55.1, -99.2, -54.5, 0.19, 0.22, 0.06)
 box("m1", -10.3, -54.4, -9.7, -50.7)
 
@@ -686,9 +835,9 @@ stack("m1", "m4", 93.0, -65.1)
 for x in (-85.5, 85.5):
     box("m1", x - 0.5, MIRROR_TOP + 8.0, x + 0.5, PAIR_RING[1] - 2.5)
 label("vss", "m1", 0.0, PAIR_RING[1] - 3.0)
-label("vref", "m3", -80.0, -20.0)
-label("fb", "m3", 50.0, -17.0)
-label("vdd", "m1", 0.0, -54.8)
+label("vref", "m3", xc(COLUMNS // 2), Y0 - 11.7)
+label("fb", "m3", xc(COLUMNS // 2 + 1), Y0 - 11.7)
+label("vdd", "m2", 0.0, LINES["vdd"][1])
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(CASES))
 
 import rawcases  # noqa: E402
-from measure import noise, raw, settle, thd  # noqa: E402
+from measure import element, noise, raw, settle, thd  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 
@@ -232,3 +232,38 @@ def test_tone_gain_sign_of_attenuation(tmp_path):
         ("time", "time", time), ("v(out)", "voltage", 0.5 * source), ("vind", "voltage", source)])
     result = run("tone", tmp_path / "t.raw")
     assert figures(result.stdout)["gain_db"] == pytest.approx(-6.0206, abs=1e-3)
+
+
+# ---------------------------------------------------------------------------- element bench
+
+ELEMENT_LOG = """element_r_tohm = 150.5
+case 0.125 1 shift_mv -0.14 repeat_gap_mv 0.02 drift_mv 0.1
+case 0.125 100 shift_mv 1.27 repeat_gap_mv 0.32 drift_mv 0.2
+case 0.125 1000 shift_mv 1.01 repeat_gap_mv 0.05 drift_mv 0.05
+case 0.15 1 shift_mv -3.25 repeat_gap_mv 0.11 drift_mv 0.3
+case 0.15 100 shift_mv 1.26 repeat_gap_mv 0.04 drift_mv 0.17
+case 0.15 1000 shift_mv 1.33 repeat_gap_mv 0.21 drift_mv 0.02
+"""
+
+
+def test_element_worst_cases(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(ELEMENT_LOG)
+    assert element.main([str(log)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["shift_mv"]) == pytest.approx(3.25)
+    assert float(printed["repeat_gap_mv"]) == pytest.approx(0.32)
+    assert float(printed["period_drift_mv"]) == pytest.approx(0.3)
+    assert float(printed["shift_150mv_1hz_mv"]) == pytest.approx(-3.25)
+
+
+def test_element_missing_case_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(ELEMENT_LOG.splitlines()[:-1]) + "\n")
+    assert element.main([str(log)]) == 1
+
+
+def test_element_unparsed_case_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(ELEMENT_LOG.replace("shift_mv 1.27", "shift_mv nan?"))
+    assert element.main([str(log)]) == 1

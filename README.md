@@ -34,8 +34,8 @@ OpenROAD flow.
                       vref -->| to VREF      |
                               +------^-------+
                                      | hold: gp, gn, lna_out to VREF
-                                     | release: settling elements and
-                                     |   stack inner-node resets off
+                                     | release: settling elements off,
+                                     |   pseudo-resistors switched in
                               +------+-------+
                       rst --->| ready detect |
                               | two timers   |
@@ -123,7 +123,10 @@ repeats the kit measurements of doc/kit_measurements.rst; `make powerup`
 runs the channel for 2 s from zero supply; `make crossings` runs each
 block's shortest bench at the crossings of the proof range;
 `make overload` and `make recovery` run the long overload and recovery
-transients. `make ecg` and `make plots` need matplotlib. Their
+transients; `make steady` holds the thd bench's tone and a full-swing
+tone for 7.5 s at fast_hot and prints the output's shift, extremes and
+THD at the end (doc/steady_state.rst). `make ecg` and `make plots` need
+matplotlib. Their
 configuration is signoff/extra/sasexg_extra.toml, which CI does not
 run.
 
@@ -169,9 +172,9 @@ the pseudo-resistors and move the lower band edge to hundreds of hertz.
 The thick-oxide device has no gate tunnelling in the kit's model and a
 third of the gate capacitance per area. For the same reason the restore
 switches and settling elements on the input nodes, their bias replica
-and its gate pull-down, the inner-node resets of both pseudo-resistor
-stacks, and the restore block's timer clear devices and ready replica are
-thick-oxide. Every other device is sg13_lv.
+and its gate pull-down, every device of the pseudo-resistors but their
+buffers' tail sources, and the restore block's timer clear devices and
+ready replica are thick-oxide. Every other device is sg13_lv.
 
 ## Files
 
