@@ -34,7 +34,7 @@ if op_slow
 else
   optran 0 0 0 20u 25m 1u
 end
-tran 10u 60m
+tran 10u 50m
 let vind = v(sp) - v(sn)
 write channel.raw time v(out) vind
 

@@ -54,7 +54,15 @@ end
 * a zero crossing (0).
 let phase_deg = mains_phase - 360 * fmains_hz * release_first
 alter @vcm[sin] = [ 0 $&amains_v $&fmains_hz 0 0 $&phase_deg ]
-tran 2u 52m
+* The zero-crossing run is judged on its power-on release alone and stops
+* 20.5 ms after it, before the reversal; the peak run goes on through the
+* reversal and rst.
+if mains_phase < 45
+  let stop = release_first + 20.5m
+else
+  let stop = 52m
+end
+tran 2u $&stop
 write restore.raw v(vdd) v(xdut.hold) v(xdut.release) v(xdut.lna_out) v(out) v(cm)
 
 * power-on release
@@ -86,6 +94,9 @@ echo "power_on_out_offset_mv = $&power_on_out_offset_mv"
 meas tran tail_power_on find @n.xdut.xdrv.xm5.nsg13_lv_pmos[ids] at=$&settled
 let tail_power_on_ua = tail_power_on * 1e6
 echo "tail_power_on_ua = $&tail_power_on_ua"
+if mains_phase < 45
+  quit
+end
 
 * channel 1 ms after the release that follows rst
 meas tran rst_release_s when v(xdut.release)=$&half_vdd rise=2

@@ -18,7 +18,7 @@ rsn   sn    inn {rsource}
 xdut  vdd 0 inp inn vref out 0 sasexg_channel
 cl    out   0  {cload}
 
-.options itl1=2000 method=gear reltol=1e-4 abstol=1e-13
+.options itl1=2000 method=gear reltol=1e-4 abstol=1e-13 cshunt=1e-17
 
 .control
 set num_threads=1

@@ -19,8 +19,8 @@ reset test or OpenROAD flow.
 The LNA core (OTA, capacitor array, pseudo-resistors and restore devices)
 is drawn, and every channel figure below comes from simulations of its
 extracted layout (capacitance only) with the reference, the restore block
-and the driver as schematics. Figures are from ``signoff run --release
-signoff/sasexg.toml`` of commit 6b67c33 unless stated. A real-number
+and the driver as schematics. Figures are from the sign-off inside
+``.ci/run`` on a clean clone of commit RUN_COMMIT unless stated. A real-number
 SystemVerilog model of the channel, with its parameters taken from
 simulations of the blocks at each corner, runs in Icarus Verilog and
 Verilator (section 8).
@@ -200,12 +200,9 @@ tt.
 
 The stretch rows are met for noise (at most 3 uVrms) and missed for CMRR
 (at least 90 dB, every sample below, best 89.98 dB). THD and the channel
-gain are read from 25 ms to 85 ms after power-on, before the feedback
-stack has reached its steady state. Held for 3 s at fast_hot, the thd
-bench's tone put the output DC 57.6 mV below VREF and raised THD to
-0.28 % (a review run on the circuit of commit d4c9322, which this commit
-leaves unchanged), because the stack rectifies the output swing. The
-steady-state shift is listed in signoff/pending. The worst-sample THD
+gain are read from 25 ms to 85 ms after power-on. The pseudo-resistor's
+own steady state under a tone, which builds over its time constant, is
+given by the element bench and by make steady (section 4.1). The worst-sample THD
 is read from the channel bench's record, which also carries the mains
 common mode, over whole mains periods. The model's gain comes from the
 tone of the channel bench through the model in Icarus and in Verilator,
@@ -265,13 +262,84 @@ elements that conduct alike both ways, brought it to 76.0 mV but made the
 output drift after each release, and was withdrawn (Design Failure Notes,
 note 6.15).
 
+4.1 Steady state and electrode drift
+------------------------------------
+
+Each pseudo-resistor conducts through one thick-oxide PMOS whose gate and
+well follow the midpoint of its terminals, so it passes no net current
+under a symmetric swing, and the output does not walk away from VREF
+under a tone. The element bench finds the output offset at which the
+element passes no net current under 125 mV and 150 mV at 1 Hz, 100 Hz and
+1 kHz; the table gives the worst case at each corner, with the lower band
+edge from the ac bench and the drift that each electrode tolerates. A
+drift s on inn gives an output error of G s / (2 pi f_low), so the
+output's 150 mV of swing allows s = 0.15 V x 2 pi f_low / 100. A drift on
+inp moves gp, both OTA inputs and the output together, and returns with
+101 R Cf, so the 85 mV of input common mode allows s = 0.085 V x 2 pi
+f_low / 101. The recovery time constant of either input after a step is
+that 101 R Cf.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 8
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - Predicted output shift, worst of six tones (element bench)
+     - 1.35
+     - 5.07
+     - 1.45
+     - mV
+   * - Element resistance at zero bias (element bench)
+     - 150
+     - 548
+     - 3.0
+     - TOhm
+   * - Lower -3 dB edge (ac bench)
+     - 0.00626
+     - 0.00216
+     - 0.305
+     - Hz
+   * - Tolerated drift on inn
+     - 59
+     - 20.3
+     - 2870
+     - uV/s
+   * - Tolerated drift on inp
+     - 33.1
+     - 11.4
+     - 1611
+     - uV/s
+   * - Input recovery time constant, 101 R Cf
+     - 2570
+     - 7449
+     - 53
+     - s
+
+Held for 7.5 s at fast_hot (make steady, schematic core), the thd bench's
+tone left the output 2.49 mV from VREF with THD 0.095 %, and a 3 mVpp tone
+3.03 mV with THD 0.125 %, the output between 0.228 V and 0.519 V; the
+shift moved by less than 0.3 mV from 0.6 s to 7.5 s, in line with the
+element bench's 0.49 mV and 0.34 mV for these tones. The whole output
+swing of plus or minus 150 mV thus stays inside the window of section 4,
+which holds it with 10.8 mV to spare at the bottom at fast_hot. The stack
+of the earlier cut settled 59.0 mV below VREF under the same tone
+(Pseudo-Resistor Steady State, section 3). The element is not biased from
+a current, so its lower edge still spans almost three decades over the
+corners; an edge between 0.05 Hz and 0.5 Hz at every corner is not
+reached, and it is no row.
+
 5. Typical performance
 ======================
 
 The figures in this section have no limit in the specification. Each
 comes from its own bench at the three corners, run by ``make datasheet``
-on the working tree on top of commit 3c039ee, whose circuit is the one
-signed off here. The benches, their conditions and every run are in the
+on the working tree on top of commit 3c039ee, with the pseudo-resistor
+stack of the earlier cut; these benches have not run on the present
+pseudo-resistor. The benches, their conditions and every run are in the
 document Datasheet Figures Without Limits. PSRR, swing and the 1 % THD
 point are from the channel with the extracted LNA core. The slew rate is
 from the driver alone (schematic), because the channel's own band limits
@@ -499,9 +567,8 @@ output is back in range.
 Without rst, a 300 mV step on one electrode drives the output to a rail.
 Near zero bias each input node settles with the element's resistance times
 the whole input capacitance, about 101 times the R Cf that sets the lower
-band edge: from the element's zero-bias resistance (150 TOhm, 548 TOhm and
-3.0 TOhm at tt, slow_cold and fast_hot, element bench) about 50 min, 3.1 h
-and 1 min. These are small-signal estimates. With the output on a rail the
+band edge: from the lower edges of section 4.1, about 43 min, 2.1 h and
+1 min at tt, slow_cold and fast_hot. These are small-signal estimates. With the output on a rail the
 element conducts far harder and the recovery is faster, but no transient
 of it has run: ``make recovery`` holds the bench, whose earlier runs
 stopped in ngspice, and the model does not carry the element's
@@ -674,7 +741,10 @@ simulators. The table gives where each parameter comes from.
        it
 
 The table gives the parameters that the model bench took at each corner
-(``signoff run --release`` of commit 6b67c33, extracted LNA core).
+(``signoff run --release`` of commit 6b67c33, extracted LNA core, with the
+pseudo-resistor stack of the earlier cut). With the present element the
+lower edge, the noise and the settling element's time constant differ;
+section 4.1 and section 8.3 give their present values.
 
 .. list-table::
    :header-rows: 1
@@ -772,7 +842,8 @@ The model bench runs the tone of the channel bench (2.5 mVpp at 100 Hz on
 300 mV of electrode offset, with 100 mVpp of 50 Hz common mode) through
 the model for 0.3 s and fits the 100 Hz gain over the last ten mains
 periods. The table gives the result in both simulators against the
-transistors' AC gain at 100 Hz (same run).
+transistors' AC gain at 100 Hz (same run; sign-off inside `.ci/run` of
+commit 08991dc).
 
 .. list-table::
    :header-rows: 1
@@ -785,15 +856,15 @@ transistors' AC gain at 100 Hz (same run).
      - Limit
      - Unit
    * - Model gain at 100 Hz, Icarus and Verilator
-     - 39.989
-     - 40.019
-     - 39.931
+     - 39.965
+     - 39.999
+     - 39.903
      -
      - dB
    * - Difference from the transistors
-     - 0.0002
-     - 0.0002
+     - 0.0001
      - 0.0003
+     - 0.0002
      - at most 0.3
      - dB
    * - Largest difference between the two simulators' records
@@ -803,22 +874,23 @@ transistors' AC gain at 100 Hz (same run).
      - at most 1
      - uV
    * - Settling phase over R_s Cf
-     - 43.6
-     - 37.6
-     - 49.1
+     - 57.5
+     - 49.7
+     - 64.9
      - at least 5
      -
    * - Largest difference of the model's transfer, 1 Hz to 1 kHz
      - 0.001
      - 0.001
-     - 0.48
+     - 0.063
      -
      - dB
 
-At fast_hot the transistors' gain rises by 0.45 dB near 1 Hz, because the
-feedback stack's inner nodes make its impedance fall with frequency. The
-model has a single high-pass and does not show this rise (Design Failure
-Notes, note 7.1). The model's fitted noise integrates to within 1.3 % of
+With the stack of the earlier cut the transistors' gain rose by 0.45 dB
+near 1 Hz at fast_hot, because its inner nodes made its impedance fall
+with frequency, and the model's single high-pass missed it by 0.48 dB
+(Design Failure Notes, note 7.1). The present element has no such node,
+and the model's transfer stays within 0.063 dB. The model's fitted noise integrates to within 1.3 % of
 the noise bench's figure at every corner.
 
 8.4 Synthetic ECG
@@ -829,8 +901,9 @@ waves at 70 beats per minute, 1 mV R wave, fixed seed) to the model at
 each corner in both simulators, under 300 mV of electrode offset and
 100 mVpp of 50 Hz common mode. Its first second also runs through the
 transistors at tt. The record, the measurements and every run are in the
-document Synthetic ECG Runs (working tree on top of commit 3c039ee, whose
-circuit and model are the ones signed off here). The table gives the
+document Synthetic ECG Runs (working tree on top of commit 3c039ee, with
+the pseudo-resistor stack of the earlier cut; not run again on the
+present element). The table gives the
 figures after the first 2 s.
 
 .. list-table::
@@ -881,8 +954,10 @@ no limit bounds it.
 =========
 
 The curves are drawn by ``tools/plot_datasheet.py`` from the raw files of
-``signoff run --release`` of commit 6b67c33 (extracted LNA core), by
-``make plots`` after a sign-off run.
+``signoff run --release`` of commit 6b67c33 (extracted LNA core, with the
+pseudo-resistor stack of the earlier cut), by ``make plots`` after a
+sign-off run; they have not been redrawn for the present element. The
+layout picture is of the present drawn core.
 
 .. image:: plots/gain.png
 

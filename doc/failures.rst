@@ -689,3 +689,18 @@ cells/sasexg_capfb.spice, the committed output of tools/gen_capfb.py, and
 make generate writes only build/gen. The schematic gain read 39.06 dB
 until the netlist in cells/ was written again; the generator's output must
 be written to both.
+
+8.9 Runs that stopped after the change
+--------------------------------------
+
+The first clean sign-off of the new element had three kinds of run stop
+in ngspice: the supply bench's operating-point transient at tt, the ramps
+bench's 1 ms ramp and its dip to 0.6 V at slow_cold (timestep too small at
+node inp), and, outside that run, the drawn core's gain bench at fast_hot
+(every node NaN). 10 aF on every node (cshunt) completed the supply bench at
+the three corners and the core's gain bench; the ramps bench at slow_cold
+needed cshunt and 2 us steps, while at tt cshunt stopped two of its runs
+that complete without it, so it applies at 1.08 V only. These settings
+were found by trying, run by run, which is no general method; the failures
+move with any change to the circuit (Crossing Runs, and signoff/pending,
+crossing_runs).

@@ -45,43 +45,46 @@ OpenROAD flow.
 ## Results
 
 The table gives each locked row's worst figure over the three corners
-(tt, slow_cold, fast_hot), from `signoff run --release signoff/sasexg.toml`
-of commit 6b67c33. Channel figures come from the extracted LNA core
-(capacitance only) with the reference, restore block and driver as
+(tt, slow_cold, fast_hot), from the sign-off inside `.ci/run` on a clean
+clone of commit RUN_COMMIT. Channel figures come from the extracted LNA
+core (capacitance only) with the reference, restore block and driver as
 schematics; each run folder's cells.spice names sasexg_lna as extracted
 by Magic, although the tool's table labels every row of this
 configuration "on the schematic". The model row comes from the model
 bench, which runs the model in Icarus Verilog and Verilator on
 parameters from the same corner's block simulations. The figures at
-every corner, and the project's own rows on the restore, power-up and
-model, are in the datasheet, doc/datasheet.rst.
+every corner, and the project's own rows on the restore, power-up,
+pseudo-resistor and model, are in the datasheet, doc/datasheet.rst.
 
 | Row | Worst | Where | Limit | Unit | Status |
 |---|---|---|---|---|---|
-| Midband gain at 100 Hz | 39.93 | fast_hot | 39.5 to 40.5 | dB | met, extracted |
-| Lower -3 dB edge | 0.108 | fast_hot | at most 1 | Hz | met, extracted |
-| Upper -3 dB edge | 7941 | slow_cold | at least 1000 | Hz | met, extracted |
-| Input noise, 1 Hz to 1 kHz | 2.83 | fast_hot | at most 5 | uVrms | met, extracted |
-| CMRR at 50 Hz, worst of 30 mismatch samples | 76.7 | tt | at least 70 | dB | met, extracted |
-| THD, 2.5 mVpp at 100 Hz | 0.050 | fast_hot | at most 1 | % | met, extracted |
-| Supply current | 19.6 | tt | at most 30 | uA | met, extracted |
+| Midband gain at 100 Hz | 39.90 | fast_hot | 39.5 to 40.5 | dB | met, extracted |
+| Lower -3 dB edge | 0.305 | fast_hot | at most 1 | Hz | met, extracted |
+| Upper -3 dB edge | 7963 | slow_cold | at least 1000 | Hz | met, extracted |
+| Input noise, 1 Hz to 1 kHz | 2.75 | fast_hot | at most 5 | uVrms | met, extracted |
+| CMRR at 50 Hz, worst of 30 mismatch samples | 79.5 | tt | at least 70 | dB | met, extracted |
+| THD, 2.5 mVpp at 100 Hz | 0.024 | fast_hot | at most 1 | % | met, extracted |
+| Supply current | IDD_TT | tt | at most 30 | uA | met, extracted |
 | Driver phase margin into 5 pF | 72.2 | fast_hot | at least 55 | deg | met, schematic driver |
 | LNA loop phase margin | 81.6 | fast_hot | at least 55 | deg | met, extracted |
-| Bias start-up after a ramp of 1 us or 1 ms | 9.0 | slow_cold | at most 100 | us | met, extracted |
-| Whole channel in transient, tt (function_tt) | 39.99 | tt | 39.5 to 40.5 | dB | met, extracted |
-| Whole channel in transient, every corner | 39.94 | fast_hot | 39.5 to 40.5 | dB | met, extracted |
-| Model gain against the transistors | 0.0003 | fast_hot | at most 0.3 | dB | met, model against extracted |
+| Bias start-up after a ramp of 1 us or 1 ms | 9.3 | slow_cold | at most 100 | us | met, extracted |
+| Whole channel in transient, tt (function_tt) | 39.97 | tt | 39.5 to 40.5 | dB | met, extracted |
+| Whole channel in transient, every corner | 39.91 | fast_hot | 39.5 to 40.5 | dB | met, extracted |
+| Model gain against the transistors | 0.0003 | slow_cold | at most 0.3 | dB | met, model against extracted |
 
 The stretch row on noise (3 uVrms) is met; the stretch row on CMRR
-(90 dB) is missed on every sample. Of the project's own rows, only
-restore_input_cm is missed (89.1 mV at slow_cold against 85 mV), and it
-is listed in signoff/pending. The drawn core's own configuration,
-`signoff run --release signoff/sasexg_lna.toml` of the same commit,
-passes DRC, LVS, extraction and its closed-loop gain row (SIGNOFF PASS).
-The release run of signoff/sasexg.toml ends SIGNOFF FAIL, because a
-release allows no open row and restore_input_cm is open. Every open row
-and every part not built yet is listed in signoff/pending, which CI
-prints.
+(90 dB) is missed on 25 of the 30 samples. The pseudo-resistor's
+predicted output shift under a full-swing tone (element bench, schematic
+cell) is 1.35 mV, 5.07 mV and 1.45 mV at tt, slow_cold and fast_hot,
+against 10 mV; held for 7.5 s at fast_hot the channel's output stayed
+within 3.0 mV of VREF (make steady, doc/steady_state.rst). Of the
+project's own rows, restore_input_cm is missed (88.8 mV at slow_cold
+against 85 mV), and the element bench's repeat at tighter tolerances
+moves its figure by 4.1 mV at slow_cold, against 1 mV; both are listed in
+signoff/pending. The drawn core's own configuration,
+signoff/sasexg_lna.toml, passes DRC, LVS, extraction and its closed-loop
+gain row (SIGNOFF PASS). Every open row and every part not built yet is
+listed in signoff/pending, which CI prints.
 
 ## Set-up
 
@@ -138,29 +141,25 @@ in signoff/sasexg.limits.toml, and DRC, LVS and extraction of the drawn
 core in signoff/sasexg_lna.toml. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Every configuration runs ngspice with
 gmin=1e-18, because the default gmin swamps the femtoampere currents of
-the pseudo-resistor stacks (datasheet, section 10). Today the verdict of
+the pseudo-resistors (datasheet, section 10). Today the verdict of
 signoff/sasexg.toml is SIGNOFF OPEN: what fails is all on
 signoff/pending.
 
-The simulation runs of one whole sign-off add up to about 123 minutes
+A whole `.ci/run` on a clean clone of commit RUN_COMMIT, with shared/
+beside it and an empty HOME, passed in CI_WALL minutes of wall time on
+this machine's 8 cores, with CI_SUM minutes of simulation runs added up
 (the sum over every run folder of the time from its deck to the end of
-its log, 122.7 minutes in `signoff run --release signoff/sasexg.toml` of
-commit 6b67c33, 8 cores shared with other jobs). The largest shares are
-the channel bench over 33 runs (30 minutes), the ramps bench (24), the
-restore bench (19) and the cmrr bench over 30 samples (16). That run took
-18 minutes of wall time on 8 cores. A whole `.ci/run` on a clean clone of
-commit c27bee3, with shared/ beside it and an empty HOME, passed in
-18.8 minutes of wall time on this machine's 8 cores and 117 minutes of
-CPU time, with 115.4 minutes of simulation runs added up (114.5 in
-signoff/sasexg.toml, 0.9 in signoff/sasexg_lna.toml). On a 2-core machine
-that is about an hour.
+its log: CI_SUM_MAIN in signoff/sasexg.toml, CI_SUM_LNA in
+signoff/sasexg_lna.toml). The largest shares are CI_SHARES. On a 2-core
+machine that is about CI_TWO hours.
 
 The planted faults are a slipped decimal point in the reference resistor
 (caught by the supply current row), a second restore timer whose current
 source is ten times too strong, so that the settling phase no longer
 spans five time constants of the settling element (caught by the model
-bench's row model_settle), and a settling element routed to the wrong
-column of the capacitor array (caught by LVS of the drawn core).
+bench's row model_settle), and the gn-side pseudo-resistor's driven
+terminal joined to the vref line instead of fb (caught by LVS of the
+drawn core).
 
 ## Devices
 
