@@ -19,7 +19,7 @@ sasexg ramps bench
 * Largest step 2 us at 1.32 V and 1.08 V and 4 us at 1.2 V, or a
 * ten-thousandth of the ramp: with 2 us everywhere the 10 ms ramp stopped at
 * tt, and with 4 us the 1 us ramp and the drop stopped at fast_hot (Design
-* Failure Notes, note 6.8).
+* Failure Notes, notes 6.8 and 8.9).
 .csparam step_max = {max(vdd > 1.3 || vdd < 1.1 ? 2u : 4u, ramp_s / 10000)}
 
 vdd   vdd   0  pwl(0 0 1u 0 {1u + ramp_s} {vdd} {fall_s} {vdd} {fall_s + 1u} {drop_us > 0 ? dip_v : vdd}
@@ -35,13 +35,6 @@ xdut  vdd 0 inp inn vref out 0 sasexg_channel
 cl    out   0  {cload}
 
 .options itl1=2000 method=gear reltol=1e-4 abstol=1e-13
-
-* At 1.08 V the 1 ms ramp and the dip to 0.6 V stopped with 4 us steps and
-* still with 2 us; 10 aF on every node (cshunt) with 2 us completes them,
-* while at 1.2 V cshunt stopped two runs that complete without it.
-.if (vdd < 1.1)
-.options cshunt=1e-17
-.endif
 
 .control
 set num_threads=1

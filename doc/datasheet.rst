@@ -114,43 +114,43 @@ tt.
      - Limit
      - Unit
    * - Midband gain at 100 Hz
-     - 39.99
-     - 40.02
-     - 39.93
+     - 39.97
+     - 40.00
+     - 39.90
      - 39.5 to 40.5
      - dB
    * - Lower -3 dB edge
-     - 0.0032
-     - 0.00076
-     - 0.108
+     - 0.00626
+     - 0.00216
+     - 0.305
      - at most 1
      - Hz
    * - Upper -3 dB edge
-     - 9932
-     - 7941
-     - 12328
+     - 9968
+     - 7963
+     - 12380
      - at least 1000
      - Hz
    * - Input noise, 1 Hz to 1 kHz
-     - 2.30
+     - 2.29
      - 2.23
-     - 2.83
+     - 2.75
      - at most 5
      - uVrms
    * - CMRR at 50 Hz, worst of 30 samples
-     - 76.7
+     - 79.5
      -
      -
      - at least 70
      - dB
    * - THD, 2.5 mVpp at 100 Hz
-     - 0.014
-     - 0.019
-     - 0.050
+     - 0.012
+     - 0.013
+     - 0.024
      - at most 1
      - %
    * - THD, worst of 30 samples, under 100 mVpp of mains common mode
-     - 0.017
+     - 0.019
      -
      -
      - at most 1
@@ -174,27 +174,27 @@ tt.
      - at least 55
      - deg
    * - Bias start-up after a 1 us ramp
-     - 6.6
-     - 9.0
-     - 4.9
+     - 6.9
+     - 9.3
+     - 5.2
      - at most 100
      - us
    * - Channel gain in transient, tone under offset and 50 Hz common mode
-     - 39.99
-     - 40.02
-     - 39.94
+     - 39.97
+     - 40.00
+     - 39.91
      - 39.5 to 40.5
      - dB
    * - Channel gain in transient, worst of 30 samples
-     - 39.98
+     - 39.95
      -
      -
      - 39.5 to 40.5
      - dB
    * - Model gain at 100 Hz against the transistors
-     - 0.0002
-     - 0.0002
+     - 0.0001
      - 0.0003
+     - 0.0002
      - at most 0.3
      - dB
 
@@ -232,35 +232,36 @@ and the full output swing of plus or minus 150 mV.
      - 240
      - mV
    * - LNA output, low end
-     - 41
-     - 59
-     - 10
+     - 42
+     - 60
+     - 11
      - mV
    * - LNA output, high end
-     - 559
-     - 451
-     - 660
+     - 558
+     - 450
+     - 659
      - mV
    * - Driver input, top
-     - 228
+     - 227
      - 59
-     - 405
+     - 404
      - mV
    * - Driver input, bottom
-     - 115
-     - 138
-     - 74
+     - 116
+     - 139
+     - 75
      - mV
 
 The top margin of the LNA pair is thin at slow_cold. The common mode
-that a release at a mains peak actually leaves on the inputs (restore
-bench) is 79.9 mV at tt and 61.7 mV at fast_hot, below the 85 mV of the
-table, but 89.1 mV at slow_cold, so there the pair's tail comes about
-3.5 mV out of saturation at the mains peak. The row restore_input_cm
-(at most 85 mV) is listed on signoff/pending. A first attempt, settling
-elements that conduct alike both ways, brought it to 76.0 mV but made the
-output drift after each release, and was withdrawn (Design Failure Notes,
-note 6.15).
+that a release leaves on the inputs (restore bench, release at a mains
+peak and at a zero crossing) is at most 79.7 mV at tt, below the 85 mV of
+the table, but 88.8 mV at slow_cold and 86.9 mV at fast_hot, so at
+slow_cold the pair's tail comes about 3.2 mV out of saturation at the
+mains peak. The row restore_input_cm (at most 85 mV) is listed on
+signoff/pending. Two attempts were withdrawn: settling elements that
+conduct alike both ways made the output drift after each release (Design
+Failure Notes, note 6.15), and a settling device inside each
+pseudo-resistor made the settling loop oscillate (note 8.6).
 
 4.1 Steady state and electrode drift
 ------------------------------------
@@ -319,11 +320,12 @@ that 101 R Cf.
      - 53
      - s
 
-Held for 7.5 s at fast_hot (make steady, schematic core), the thd bench's
-tone left the output 2.49 mV from VREF with THD 0.095 %, and a 3 mVpp tone
-3.03 mV with THD 0.125 %, the output between 0.228 V and 0.519 V; the
-shift moved by less than 0.3 mV from 0.6 s to 7.5 s, in line with the
-element bench's 0.49 mV and 0.34 mV for these tones. The whole output
+Held for 7.5 s at fast_hot (make steady, extracted core, working tree of
+commit 44408a0), the thd bench's tone left the output 0.84 mV from VREF
+with THD 0.024 %, and a 3 mVpp tone 0.75 mV with THD 0.035 %, the output
+between 0.222 V and 0.519 V; the shift moved by less than 0.2 mV from
+0.6 s to 7.5 s, in line with the element bench's 0.49 mV and 0.34 mV for
+these tones (Pseudo-Resistor Steady State, section 5). The whole output
 swing of plus or minus 150 mV thus stays inside the window of section 4,
 which holds it with 10.8 mV to spare at the bottom at fast_hot. The stack
 of the earlier cut settled 59.0 mV below VREF under the same tone

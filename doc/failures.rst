@@ -697,10 +697,14 @@ The first clean sign-off of the new element had three kinds of run stop
 in ngspice: the supply bench's operating-point transient at tt, the ramps
 bench's 1 ms ramp and its dip to 0.6 V at slow_cold (timestep too small at
 node inp), and, outside that run, the drawn core's gain bench at fast_hot
-(every node NaN). 10 aF on every node (cshunt) completed the supply bench at
-the three corners and the core's gain bench; the ramps bench at slow_cold
-needed cshunt and 2 us steps, while at tt cshunt stopped two of its runs
-that complete without it, so it applies at 1.08 V only. These settings
-were found by trying, run by run, which is no general method; the failures
-move with any change to the circuit (Crossing Runs, and signoff/pending,
-crossing_runs).
+(every node NaN). 10 aF on every node (cshunt) completed the supply bench
+at the three corners and the core's gain bench, and these two decks carry
+it. In the ramps bench cshunt with 2 us steps completed every run at
+slow_cold, but stopped the 100 ms ramp at tt (also with 2 us steps) and,
+with 4 us, the dip at tt. An option in the deck's control section, or one
+made conditional on the corner's supply, did not take effect, because the
+netlist's options are read before the corner's vdd. The ramps bench is
+left as before the change, and its 1 ms ramp at slow_cold stops at
+0.91 ms (signoff/pending). These settings were found by trying, run by
+run, which is no general method; the failures move with any change to the
+circuit (Crossing Runs, and signoff/pending, crossing_runs).

@@ -164,28 +164,45 @@ Table, section 4.
 
 make steady holds the thd bench's tone, and a full-swing tone, for 7.5 s
 at fast_hot, where the feedback path's time constant is shortest (about
-0.6 s with the lower edge of 0.27 Hz), and reads the last ten periods. The
-table gives the run of the schematic core with the element of section 1
-(working tree that the commit adding this document records, schematic
-core, cshunt of 10 aF). The shift includes the output's own offset from
-VREF, which the loop stores at the release; from 0.6 s to 7.5 s it moved
-by less than 0.3 mV.
+0.5 s with the lower edge of 0.30 Hz), and reads the last ten periods. The
+table gives two runs with the element of section 1: on the extracted core
+(working tree of commit 44408a0 with its circuit and drawn core, cshunt of
+10 aF), and on the schematic core (a copy of the working tree before that
+commit with the same cells). The shift includes the output's
+own offset from VREF, which the loop stores at the release; from 0.6 s to
+7.5 s it moved by less than 0.2 mV on the extracted core and 0.3 mV on the
+schematic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14
+   :widths: 14 12 12 12 12 14
 
    * - Tone
+     - Core
      - Output shift
      - Output min
      - Output max
      - THD, last 10 periods
    * - 2.5 mVpp, 100 Hz
+     - extracted
+     - 0.84 mV
+     - 0.247 V
+     - 0.494 V
+     - 0.024 %
+   * - 3 mVpp, 100 Hz
+     - extracted
+     - 0.75 mV
+     - 0.222 V
+     - 0.519 V
+     - 0.035 %
+   * - 2.5 mVpp, 100 Hz
+     - schematic
      - 2.49 mV
      - 0.251 V
      - 0.494 V
      - 0.095 %
    * - 3 mVpp, 100 Hz
+     - schematic
      - 3.03 mV
      - 0.228 V
      - 0.519 V
@@ -193,7 +210,6 @@ by less than 0.3 mV.
 
 The element bench predicts 0.49 mV and 0.34 mV for these tones at
 fast_hot, and make steady shows no shift that builds over the run beyond
-the stored offset, so the two agree within the 0.3 mV that the run moved.
-THD is higher than with the stack (0.043 % and 0.156 %), because the
-element's sinh conduction adds odd harmonics of its own current, about
-0.3 % of the current through Cf at 100 Hz.
+the stored offset, so the two agree within the 0.2 mV that the extracted
+run moved. With the stack of the earlier cut the same tones settled 59.0 mV
+and 62.0 mV below VREF (section 3).

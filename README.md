@@ -64,7 +64,7 @@ pseudo-resistor and model, are in the datasheet, doc/datasheet.rst.
 | Input noise, 1 Hz to 1 kHz | 2.75 | fast_hot | at most 5 | uVrms | met, extracted |
 | CMRR at 50 Hz, worst of 30 mismatch samples | 79.5 | tt | at least 70 | dB | met, extracted |
 | THD, 2.5 mVpp at 100 Hz | 0.024 | fast_hot | at most 1 | % | met, extracted |
-| Supply current | IDD_TT | tt | at most 30 | uA | met, extracted |
+| Supply current | 19.6 | tt | at most 30 | uA | met, extracted |
 | Driver phase margin into 5 pF | 72.2 | fast_hot | at least 55 | deg | met, schematic driver |
 | LNA loop phase margin | 81.6 | fast_hot | at least 55 | deg | met, extracted |
 | Bias start-up after a ramp of 1 us or 1 ms | 9.3 | slow_cold | at most 100 | us | met, extracted |
