@@ -20,7 +20,7 @@ The LNA core (OTA, capacitor array, pseudo-resistors and restore devices)
 is drawn, and every channel figure below comes from simulations of its
 extracted layout (capacitance only) with the reference, the restore block
 and the driver as schematics. Figures are from the sign-off inside
-``.ci/run`` on a clean clone of commit RUN_COMMIT unless stated. A real-number
+``.ci/run`` on a clean clone of commit 0b3529e unless stated. A real-number
 SystemVerilog model of the channel, with its parameters taken from
 simulations of the blocks at each corner, runs in Icarus Verilog and
 Verilator (section 8).
@@ -457,7 +457,7 @@ unless stated; timing, threshold and ramps benches; LNA core extracted).
    * - Release after the end of a 1 ms ramp
      - 8857
      - 10575
-     - 6968
+     - 6969
      - at least 200
      - us
    * - Release after a 1 us ramp, worst of 30 samples (restore block)
@@ -472,54 +472,60 @@ unless stated; timing, threshold and ramps benches; LNA core extracted).
      - 6.55
      - 3 to 20
      - ms
-   * - LNA output from VREF, 1 ms after release at a mains peak
-     - 0.34
-     - 0.36
-     - 0.29
+   * - LNA output from VREF, 1 ms after release at a mains peak or zero crossing
+     - 1.23
+     - 1.15
+     - 1.20
      - at most 50
      - mV
    * - Driver output from VREF, same
-     - 0.28
-     - 0.36
-     - 0.18
+     - 1.18
+     - 1.15
+     - 1.09
      - at most 50
      - mV
    * - LNA output from VREF after a reversal and rst
-     - 0.45
-     - 0.46
-     - 0.38
+     - 1.17
+     - 1.19
+     - 1.05
      - at most 50
      - mV
    * - LNA output from VREF after power-up, worst of 30 samples
-     - 1.11
+     - 1.61
      -
      -
      - at most 50
      - mV
    * - Driver output from VREF after power-up, worst of 30 samples
-     - 4.47
+     - 4.28
      -
      -
      - at most 50
      - mV
-   * - Input common mode after a release at a mains peak
-     - 79.9
-     - 89.1
-     - 61.7
+   * - Input common mode after a release at a mains peak or zero crossing
+     - 79.7
+     - 88.8
+     - 86.9
      - at most 85
      - mV
-   * - LNA output from VREF 20 ms after ramps of 1 us to 100 ms, worst
-     - 1.08
-     - 0.65
-     - 0.27
+   * - LNA output from VREF 20 ms after ramps of 1 us to 100 ms, worst (slow_cold without its 1 ms ramp, whose run stops)
+     - 1.55
+     - 1.44
+     - 1.12
      - at most 50
      - mV
-   * - LNA output from VREF 20 ms after a 100 us drop to zero
-     - 0.47
-     - 0.32
-     - 0.27
+   * - LNA output from VREF 20 ms after a 100 us drop to zero or dip to 0.6 V
+     - 1.21
+     - 1.14
+     - 1.12
      - at most 50
      - mV
+   * - Restore released again after a 100 us drop to zero or dip to 0.6 V, least
+     - 8.66
+     - 10.14
+     - 7.13
+     - at least 0.2
+     - ms
    * - Ready threshold, rising
      - 0.88
      - 0.97
@@ -539,19 +545,18 @@ unless stated; timing, threshold and ramps benches; LNA core extracted).
      - at least 20
      - mV
    * - LNA loop phase margin in the settling phase
-     - 77.1
-     - 78.7
-     - 74.9
+     - 83.7
+     - 79.3
+     - 72.8
      - at least 55
      - deg
 
 On a 100 ms ramp the ready threshold is crossed well before the ramp
 ends, at about 0.81 V at fast_hot, and the release comes before the
 supply is up. The OTA offset that the restore stored then moves with the
-supply, which is why the 100 ms ramp gives the largest output error at
-tt and slow_cold (1.08 mV and 0.65 mV). With the default gmin of earlier
-runs this error read 23.8 mV at fast_hot; gmin=1e-18 gives 0.009 mV
-there.
+supply, which is why the 100 ms ramp gives the largest output error at tt
+and slow_cold (1.55 mV and 1.44 mV). The 1 ms ramp at slow_cold stops in
+ngspice since the pseudo-resistor changed (signoff/pending).
 
 6.3 Overload and rst
 --------------------
@@ -845,7 +850,7 @@ The model bench runs the tone of the channel bench (2.5 mVpp at 100 Hz on
 the model for 0.3 s and fits the 100 Hz gain over the last ten mains
 periods. The table gives the result in both simulators against the
 transistors' AC gain at 100 Hz (same run; sign-off inside `.ci/run` of
-commit 08991dc).
+commit 0b3529e).
 
 .. list-table::
    :header-rows: 1

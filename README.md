@@ -46,7 +46,7 @@ OpenROAD flow.
 
 The table gives each locked row's worst figure over the three corners
 (tt, slow_cold, fast_hot), from the sign-off inside `.ci/run` on a clean
-clone of commit RUN_COMMIT. Channel figures come from the extracted LNA
+clone of commit 0b3529e. Channel figures come from the extracted LNA
 core (capacitance only) with the reference, restore block and driver as
 schematics; each run folder's cells.spice names sasexg_lna as extracted
 by Magic, although the tool's table labels every row of this
@@ -77,11 +77,13 @@ The stretch row on noise (3 uVrms) is met; the stretch row on CMRR
 predicted output shift under a full-swing tone (element bench, schematic
 cell) is 1.35 mV, 5.07 mV and 1.45 mV at tt, slow_cold and fast_hot,
 against 10 mV; held for 7.5 s at fast_hot the channel's output stayed
-within 3.0 mV of VREF (make steady, doc/steady_state.rst). Of the
+within 0.9 mV of VREF (make steady on the extracted core,
+doc/steady_state.rst). Of the
 project's own rows, restore_input_cm is missed (88.8 mV at slow_cold
 against 85 mV), and the element bench's repeat at tighter tolerances
 moves its figure by 4.1 mV at slow_cold, against 1 mV; both are listed in
-signoff/pending. The drawn core's own configuration,
+signoff/pending, as is one run of the ramps bench (the 1 ms ramp at
+slow_cold) that stops in ngspice. The drawn core's own configuration,
 signoff/sasexg_lna.toml, passes DRC, LVS, extraction and its closed-loop
 gain row (SIGNOFF PASS). Every open row and every part not built yet is
 listed in signoff/pending, which CI prints.
@@ -145,13 +147,14 @@ the pseudo-resistors (datasheet, section 10). Today the verdict of
 signoff/sasexg.toml is SIGNOFF OPEN: what fails is all on
 signoff/pending.
 
-A whole `.ci/run` on a clean clone of commit RUN_COMMIT, with shared/
-beside it and an empty HOME, passed in CI_WALL minutes of wall time on
-this machine's 8 cores, with CI_SUM minutes of simulation runs added up
-(the sum over every run folder of the time from its deck to the end of
-its log: CI_SUM_MAIN in signoff/sasexg.toml, CI_SUM_LNA in
-signoff/sasexg_lna.toml). The largest shares are CI_SHARES. On a 2-core
-machine that is about CI_TWO hours.
+A whole `.ci/run` on a clean clone of commit 0b3529e, with shared/
+beside it and an empty HOME, passed in 21.3 minutes of wall time on this
+machine's 8 cores, with 140.4 minutes of simulation runs added up (the
+sum over every run folder of the time from its deck to the end of its
+log: 139.7 in signoff/sasexg.toml, 0.7 in signoff/sasexg_lna.toml). The
+largest shares are the ramps bench (31.0 minutes), the restore bench
+(30.8), the channel bench over 33 runs (26.3) and the cmrr bench over 30
+samples (13.5). On a 2-core machine that is about 1.2 hours.
 
 The planted faults are a slipped decimal point in the reference resistor
 (caught by the supply current row), a second restore timer whose current
