@@ -11,8 +11,12 @@ with 40 dB of gain (Cin = 100 Cf) takes the two electrodes, a constant-gm
 reference biases every block from one PMOS gate line (vbp), and a
 unity-gain buffer drives a 5 pF ADC sampling capacitor. A two-phase
 restore, started at power-up and by the rst pin, first clamps the LNA at
-VREF and then lets its loop settle to the OTA offset alone, so the output
-starts within a few millivolts of VREF. The channel has no digital logic:
+VREF and then lets its loop settle to the OTA offset alone, so, with no
+differential signal on the electrodes at the release, the output starts
+within a few millivolts of VREF. A differential signal present at the
+release is stored like electrode offset, so the output then does not start
+near VREF but swings about VREF minus 100 times that signal, until the
+lower band edge removes the offset. The channel has no digital logic:
 rst drives a transistor-level timer, so the channel has no logic bench,
 reset test or OpenROAD flow.
 
@@ -200,7 +204,9 @@ tt.
 
 The stretch rows are met for noise (at most 3 uVrms) and missed for CMRR
 (at least 90 dB, every sample below, best 89.98 dB). THD and the channel
-gain are read from 25 ms to 85 ms after power-on. The pseudo-resistor's
+gain are read over whole periods at the end of records that begin 25 ms
+after power-on, once both restore phases have run; the thd bench's record
+ends 85 ms after power-on and the channel bench's 75 ms. The pseudo-resistor's
 own steady state under a tone, which builds over its time constant, is
 given by the element bench and by make steady (section 4.1). The worst-sample THD
 is read from the channel bench's record, which also carries the mains
@@ -436,7 +442,9 @@ rst, starts the restore again from its first phase.
 -----------
 
 The table gives the restore figures (restore bench, supply ramp of 1 us
-unless stated; timing, threshold and ramps benches; LNA core extracted).
+unless stated; timing, threshold and ramps benches; LNA core extracted),
+with no differential input on the electrodes: the mains common mode of the
+release rows reaches both inputs alike and is not stored.
 
 .. list-table::
    :header-rows: 1
@@ -584,7 +592,11 @@ model_element).
 
 Application note: pulse rst after every out-of-range output, for example
 after an electrode is connected or reversed, and after a defibrillation
-or motion overload.
+or motion overload. A release on rst stores the electrodes' difference at
+that instant as well, exactly as it stores their DC offset: a release
+during an ECG or EMG wave leaves the output offset by 100 times the input
+at that instant, and the offset decays with the time constant
+1/(2 pi f_low) of the lower band edge of section 4.1.
 
 7. OTA sizing
 =============

@@ -591,3 +591,11 @@ records; element bench figures are from the schematic cell.
      - none
      - None needed.
      - Review fixture only.
+   * - 63
+     - A differential input present at a release is stored like electrode
+       offset: the output starts 100 times that input from VREF and returns
+       with the lower band edge.
+     - minor
+     - Expected of any AC-coupled amplifier with a reset; stated in the
+       datasheet, sections 1, 6.2 and 6.3.
+     - Datasheet only; no bench.
