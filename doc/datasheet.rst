@@ -203,7 +203,7 @@ tt.
      - dB
 
 The stretch rows are met for noise (at most 3 uVrms) and missed for CMRR
-(at least 90 dB, every sample below, best 89.98 dB). THD and the channel
+(at least 90 dB, missed on 25 of the 30 samples). THD and the channel
 gain are read over whole periods at the end of records that begin 25 ms
 after power-on, once both restore phases have run; the thd bench's record
 ends 85 ms after power-on and the channel bench's 75 ms. The pseudo-resistor's
