@@ -147,14 +147,19 @@ the pseudo-resistors (datasheet, section 10). Today the verdict of
 signoff/sasexg.toml is SIGNOFF OPEN: what fails is all on
 signoff/pending.
 
-A whole `.ci/run` on a clean clone of commit 0b3529e, with shared/
-beside it and an empty HOME, passed in 21.3 minutes of wall time on this
-machine's 8 cores, with 140.4 minutes of simulation runs added up (the
-sum over every run folder of the time from its deck to the end of its
-log: 139.7 in signoff/sasexg.toml, 0.7 in signoff/sasexg_lna.toml). The
-largest shares are the ramps bench (31.0 minutes), the restore bench
-(30.8), the channel bench over 33 runs (26.3) and the cmrr bench over 30
-samples (13.5). On a 2-core machine that is about 1.2 hours.
+A whole `.ci/run` on a clean clone of commit 5c6abe9, with shared/
+beside it and an empty HOME, passed in 43.5 minutes of wall time on 8
+cores of a 2.0 GHz Xeon, with 287.7 minutes of simulation runs added up
+(the sum over every run folder of the time from its deck to the end of
+its log: 286.1 in signoff/sasexg.toml, 1.6 in signoff/sasexg_lna.toml).
+The largest shares are the ramps bench (67.4 minutes), the restore bench
+(60.8), the channel bench over 33 runs (56.6) and the cmrr bench over 30
+samples (27.1). The same circuit and benches (commit 0b3529e) took 21.3
+minutes of wall time and 140.4 minutes added up on the faster 8-core
+machine of the run before; each run there took about half as long. The
+sum is over the budget of about 150 minutes on the slower machine, where
+2 cores would need about 2.4 hours, against the 2 hours that CI has
+there.
 
 The planted faults are a slipped decimal point in the reference resistor
 (caught by the supply current row), a second restore timer whose current
