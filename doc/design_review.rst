@@ -592,10 +592,9 @@ records; element bench figures are from the schematic cell.
      - None needed.
      - Review fixture only.
    * - 63
-     - A differential input present at a release is stored like electrode
-       offset: the output starts 100 times that input from VREF and returns
-       with the lower band edge.
+     - A differential input at a release is stored like electrode offset;
+       the output starts 100 times it from VREF.
      - minor
-     - Expected of any AC-coupled amplifier with a reset; stated in the
-       datasheet, sections 1, 6.2 and 6.3.
-     - Datasheet only; no bench.
+     - None: AC coupling with a reset does this. Datasheet sections 1,
+       6.2 and 6.3 state it.
+     - No bench.
