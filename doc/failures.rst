@@ -708,3 +708,17 @@ left as before the change, and its 1 ms ramp at slow_cold stops at
 0.91 ms (signoff/pending). These settings were found by trying, run by
 run, which is no general method; the failures move with any change to the
 circuit (Crossing Runs, and signoff/pending, crossing_runs).
+
+9. Layout
+=========
+
+9.1 TopVia1 outside its metals on the dummy ring
+------------------------------------------------
+
+The TopVia1 cuts that join the left and right dummy columns' Metal5 and
+TopMetal1 plates were centred on the array's outer edge, half of each cut
+outside both metal bands (36 cuts, TV1.c and TV1.d). The kit's DRC deck
+measures enclosure only on via edges inside the metal, so the sign-off's
+DRC passed them. The cuts now sit in the gaps between dummy units, like
+those of the top and bottom rows, and ``make rules`` counts every via
+that is not wholly inside the metal below and above it.

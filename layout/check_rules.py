@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# check_rules.py  Substrate tie distance and wide-metal spacing
+# check_rules.py  Substrate tie distance, wide-metal spacing and vias in metal
 # =============================================================================
 
 import argparse
@@ -27,7 +27,14 @@ METAL2      = (10, 0)
 METAL3      = (30, 0)
 METAL4      = (50, 0)
 METAL5      = (67, 0)
+TOPMETAL1   = (126, 0)
 TOPMETAL2   = (134, 0)
+VIA1        = (19, 0)
+VIA2        = (29, 0)
+VIA3        = (49, 0)
+VIA4        = (66, 0)
+TOPVIA1     = (125, 0)
+TOPVIA2     = (133, 0)
 
 TIE_REACH = 20.0
 DISK_VERTICES = 128
@@ -49,8 +56,28 @@ WIDE_RULES = [
     ("space_wide_topmetal2",    TOPMETAL2, 5.00,  5.0,   50.0, IND),
 ]
 
+# Each via lies wholly inside the metal below and the metal above it. The
+# kit's enclosure rules (V1.c to TV2.d) measure only the via edges that lie
+# inside the metal, so a via partly or wholly outside it passes them.
+VIA_RULES = [
+    # name                      via        metal
+    ("via1_outside_metal1",     VIA1,      METAL1),
+    ("via1_outside_metal2",     VIA1,      METAL2),
+    ("via2_outside_metal2",     VIA2,      METAL2),
+    ("via2_outside_metal3",     VIA2,      METAL3),
+    ("via3_outside_metal3",     VIA3,      METAL3),
+    ("via3_outside_metal4",     VIA3,      METAL4),
+    ("via4_outside_metal4",     VIA4,      METAL4),
+    ("via4_outside_metal5",     VIA4,      METAL5),
+    ("topvia1_outside_metal5",  TOPVIA1,   METAL5),
+    ("topvia1_outside_topmetal1", TOPVIA1, TOPMETAL1),
+    ("topvia2_outside_topmetal1", TOPVIA2, TOPMETAL1),
+    ("topvia2_outside_topmetal2", TOPVIA2, TOPMETAL2),
+]
+
 READ_LAYERS = sorted({ACTIV, CONT, NSD_BLOCK, PSD, IND, NWELL, PWELL_BLOCK}
-                     | {rule[1] for rule in WIDE_RULES})
+                     | {rule[1] for rule in WIDE_RULES}
+                     | {rule[1] for rule in VIA_RULES} | {rule[2] for rule in VIA_RULES})
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 
@@ -175,6 +202,20 @@ def wide_space(regions, dbu, layer, space, width, run, exempt):
 
 
 # =============================================================================
+# Vias in metal
+# =============================================================================
+
+def via_outside(regions, via, metal):
+    """Returns the number of via shapes not wholly inside `metal`."""
+    # Each via shape is judged alone, so that abutting vias count apart; the
+    # metal is merged, so that a via under two touching metal shapes is inside.
+    vias = regions[via].dup()
+    vias.merged_semantics = False
+    outside = regions[via].merged() - regions[metal].merged()
+    return vias.overlapping(outside).count()
+
+
+# =============================================================================
 # Report
 # =============================================================================
 
@@ -186,11 +227,13 @@ def measure(layout, cell):
     results = [("lu_b_far_shapes", shapes), ("lu_b_far_area_um2", area)]
     for name, layer, space, width, run, exempt in WIDE_RULES:
         results.append((name, wide_space(regions, dbu, layer, space, width, run, exempt)))
+    for name, via, metal in VIA_RULES:
+        results.append((name, via_outside(regions, via, metal)))
     return results
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="LU.b tie distance and wide-metal spacing of a GDS")
+    parser = argparse.ArgumentParser(description="LU.b tie distance, wide-metal spacing and vias outside metal of a GDS")
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("cell", nargs="?", help="top cell (default: the single top cell)")
     arguments = parser.parse_args(argv)

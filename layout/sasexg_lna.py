@@ -187,7 +187,8 @@ for i in range(ROWS + 2):
         side = CF_SIDE_UM if role(i, j) in ("cfp", "cfn") else UNIT_SIDE_UM
         pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, xc(j) - side / 2, yc(i) - side / 2)
 
-# dummy ring plates joined on Metal5 and TopMetal1
+# dummy ring plates joined on Metal5 and TopMetal1, with TopVia1 centred in
+# the 2 um gaps between dummy units, inside both metal bands
 TOP_Y = Y0 + (ROWS + 2) * PITCH
 RIGHT_X = -X0
 for x1, y1, x2, y2 in ((X0, Y0, RIGHT_X, Y0 + PITCH), (X0, TOP_Y - PITCH, RIGHT_X, TOP_Y),
@@ -198,7 +199,7 @@ for j in range(1, COLUMNS + 2):
     for y in (yc(0), yc(ROWS + 1)):
         box("tv1", X0 + j * PITCH - 0.21, y - 0.21, X0 + j * PITCH + 0.21, y + 0.21)
 for i in range(1, ROWS + 2):
-    for x in (X0, RIGHT_X):
+    for x in (xc(0), xc(COLUMNS + 1)):
         box("tv1", x - 0.21, Y0 + i * PITCH - 0.21, x + 0.21, Y0 + i * PITCH + 0.21)
 
 # bottom plates: Metal4 stripes and the buses below the array

@@ -16,13 +16,18 @@ sys.path.insert(0, str(CASES))
 
 import rule_layouts as layouts  # noqa: E402
 from rule_layouts import (IND, METAL1, METAL2, METAL3, METAL4, METAL5, NBULAY,  # noqa: E402
-                          NSD_BLOCK, NWELL, PWELL_BLOCK, TEXT, TOPMETAL2, line_pair, nplus, rectangle, tie)
+                          NSD_BLOCK, NWELL, PWELL_BLOCK, TEXT, TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2,
+                          VIA1, VIA2, VIA3, VIA4, line_pair, nplus, rectangle, tie, via)
 
 NAMES = [
     "lu_b_far_shapes", "lu_b_far_area_um2",
     "space_wide_metal1", "space_wide_metal2", "space_wide_metal3", "space_wide_metal4", "space_wide_metal5",
     "space_wide_10um_metal1", "space_wide_10um_metal2", "space_wide_10um_metal3", "space_wide_10um_metal4",
     "space_wide_10um_metal5", "space_wide_topmetal2",
+    "via1_outside_metal1", "via1_outside_metal2", "via2_outside_metal2", "via2_outside_metal3",
+    "via3_outside_metal3", "via3_outside_metal4", "via4_outside_metal4", "via4_outside_metal5",
+    "topvia1_outside_metal5", "topvia1_outside_topmetal1", "topvia2_outside_topmetal1",
+    "topvia2_outside_topmetal2",
 ]
 
 
@@ -188,6 +193,57 @@ def test_topmetal2_in_inductor_is_exempt(tmp_path):
     values, code = check(tmp_path, shapes)
     assert code == 0
     assert_only(values, {})
+
+
+# vias in metal
+
+VIAS = [
+    (VIA1, "via1_outside_metal1", "via1_outside_metal2"),
+    (VIA2, "via2_outside_metal2", "via2_outside_metal3"),
+    (VIA3, "via3_outside_metal3", "via3_outside_metal4"),
+    (VIA4, "via4_outside_metal4", "via4_outside_metal5"),
+    (TOPVIA1, "topvia1_outside_metal5", "topvia1_outside_topmetal1"),
+    (TOPVIA2, "topvia2_outside_topmetal1", "topvia2_outside_topmetal2"),
+]
+
+
+@pytest.mark.parametrize("layer, below_name, above_name", VIAS)
+@pytest.mark.parametrize("side", ["below", "above"])
+@pytest.mark.parametrize("shift, count", [((0.001, 0.0), 1), ((0.0, -0.01), 1), ((2.0, 0.0), 1), ((0.0, 0.0), 0)])
+def test_via_outside_metal(tmp_path, layer, below_name, above_name, side, shift, count):
+    # the pad moved by `shift` off the via leaves that much of the via bare
+    shapes = layouts.clean() + via(layer, 0.0, -200.0, **{side: shift})
+    values, code = check(tmp_path, shapes)
+    assert code == (1 if count else 0)
+    assert_only(values, {below_name if side == "below" else above_name: count})
+
+
+def test_topvia1_on_dummy_ring_edge(tmp_path):
+    # A TopVia1 centred on the outer edge of a Metal5 and TopMetal1 band, half
+    # of it outside both.
+    shapes = layouts.clean() + rectangle(METAL5, 0.4, -213.1, 13.1, -200.4)
+    shapes += rectangle(TOPMETAL1, 1.08, -212.42, 12.42, -201.08)
+    shapes += rectangle(TOPVIA1, -0.21, -206.96, 0.21, -206.54)
+    values, code = check(tmp_path, shapes)
+    assert code == 1
+    assert_only(values, {"topvia1_outside_metal5": 1, "topvia1_outside_topmetal1": 1})
+
+
+def test_each_via_counts_alone(tmp_path):
+    # two abutting vias on one pad pair, the right one 0.1 um past the pads
+    shapes = layouts.clean() + rectangle(VIA2, 0.0, -200.0, 0.5, -199.5)
+    shapes += rectangle(VIA2, 0.5, -200.0, 1.0, -199.5)
+    shapes += rectangle(METAL2, 0.0, -200.0, 0.9, -199.5) + rectangle(METAL3, 0.0, -200.0, 0.9, -199.5)
+    values, _ = check(tmp_path, shapes)
+    assert_only(values, {"via2_outside_metal2": 1, "via2_outside_metal3": 1})
+
+
+@pytest.mark.parametrize("origins, count", [([(0.0, -200.0)], 1), ([(0.0, -200.0), (10.0, -200.0)], 2)])
+def test_vias_in_placed_cells(tmp_path, origins, count):
+    placed = [("via_cell", rectangle(VIA4, 0.0, 0.0, 0.5, 0.5), origins)]
+    shapes = layouts.clean() + rectangle(METAL4, -1.0, -201.0, 20.0, -199.0)
+    values, _ = check(tmp_path, shapes, placed=placed)
+    assert_only(values, {"via4_outside_metal5": count})
 
 
 # unusable input

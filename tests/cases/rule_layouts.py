@@ -22,7 +22,20 @@ METAL2      = (10, 0)
 METAL3      = (30, 0)
 METAL4      = (50, 0)
 METAL5      = (67, 0)
+TOPMETAL1   = (126, 0)
 TOPMETAL2   = (134, 0)
+VIA1        = (19, 0)
+VIA2        = (29, 0)
+VIA3        = (49, 0)
+VIA4        = (66, 0)
+TOPVIA1     = (125, 0)
+TOPVIA2     = (133, 0)
+
+# each via with the metal below and above it
+VIA_METALS = {
+    VIA1: (METAL1, METAL2), VIA2: (METAL2, METAL3), VIA3: (METAL3, METAL4),
+    VIA4: (METAL4, METAL5), TOPVIA1: (METAL5, TOPMETAL1), TOPVIA2: (TOPMETAL1, TOPMETAL2),
+}
 
 
 # =============================================================================
@@ -45,6 +58,18 @@ def tie(left, bottom, width=1.0, height=1.0, contact=True):
 
 def nplus(left, bottom, width=2.0, height=2.0):
     return rectangle(ACTIV, left, bottom, left + width, bottom + height)
+
+
+def via(layer, x, y, size=0.5, below=(0.0, 0.0), above=(0.0, 0.0)):
+    """A via `size` square at (x, y) with a metal pad of its own size below and above.
+
+    below, above: how far each pad is moved, right and up, off the via.
+    """
+    lower, upper = VIA_METALS[layer]
+    shapes = rectangle(layer, x, y, x + size, y + size)
+    for metal, (dx, dy) in ((lower, below), (upper, above)):
+        shapes += rectangle(metal, x + dx, y + dy, x + dx + size, y + dy + size)
+    return shapes
 
 
 def line_pair(layer, width, space, run, neighbour, x=0.0, y=0.0):
@@ -74,6 +99,15 @@ def clean():
     shapes += line_pair(METAL4, 12.0, 0.60, 12.0, 12.0, y=60.0)
     shapes += line_pair(METAL5, 1.0, 0.24, 5.0, 0.20, y=90.0)
     shapes += line_pair(TOPMETAL2, 6.0, 5.0, 60.0, 2.0, y=100.0)
+    # vias whose edges lie on their pads' edges, and one under two abutting
+    # pads of each metal
+    for index, layer in enumerate(VIA_METALS):
+        shapes += via(layer, 10.0 * index, 200.0)
+        lower, upper = VIA_METALS[layer]
+        shapes += rectangle(layer, 10.0 * index, 210.0, 10.0 * index + 1.0, 211.0)
+        for metal in (lower, upper):
+            shapes += rectangle(metal, 10.0 * index, 210.0, 10.0 * index + 0.5, 211.0)
+            shapes += rectangle(metal, 10.0 * index + 0.5, 210.0, 10.0 * index + 1.0, 211.0)
     return shapes
 
 

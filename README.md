@@ -108,8 +108,11 @@ These need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout
 (with its Python module), Magic and Netgen, Icarus Verilog 13 and
 Verilator 5, Python 3 with NumPy and pytest, GNU make and patch. `make layout` draws build/gds/sasexg_lna.gds
 from layout/sasexg_lna.py (the GDS is never committed), and `make rules`
-measures the latch-up tie distance (LU.b) and the wide-metal spacing on it
-with the project's own script, layout/check_rules.py.
+measures on it, with the project's own script layout/check_rules.py, what
+the kit's DRC deck leaves out: the latch-up tie distance (LU.b), the
+wide-metal spacing, and whether every via lies wholly inside the metal
+below and above it (the deck's enclosure rules, V1.c to TV2.d, pass a via
+that lies partly or wholly outside its metal).
 
 The model bench alone at one corner (block decks on the extracted core,
 then the model in both simulators):
