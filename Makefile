@@ -128,7 +128,7 @@ ecg: generate layout build/ecg/transistors/ecg.raw
 # The transistors' second takes about half an hour of CPU, so it runs again
 # only when the deck, the record, the cells or the drawn core change.
 build/ecg/transistors/ecg.raw: benches/ecg.sp build/ecg/ecg_1s.txt cells/*.spice benches/sasexg_params.spice \
-                               benches/sasexg_nodeset.spice build/gds/sasexg_lna.gds
+                               build/gds/sasexg_lna.gds
 	signoff sim signoff/extra/sasexg_extra.toml ecg --corner tt > build/ecg/transistors.log 2>&1 || \
 	  { tail -3 build/ecg/transistors.log; exit 1; }
 	mkdir -p $(@D)

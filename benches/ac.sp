@@ -5,7 +5,6 @@ sasexg ac bench
 *******************************************************************************
 .include sasexg_params.spice
 .include ../cells/sasexg_channel.spice
-.include sasexg_nodeset.spice
 
 * Saturation voltages of the LNA's xm5, xm6 and xm7 from the schematic
 * operating point of each corner, told apart by its supply. Device probes
@@ -36,8 +35,9 @@ set num_threads=1
 save all @n.xdut.xdrv.xm1.nsg13_lv_pmos[vdss] @n.xdut.xdrv.xm5.nsg13_lv_pmos[vdss]
 
 * Operating point from a 25 ms transient (optran, no Newton step), with the
-* supplies ramped in 1 us and the input network starting at its nodeset
-* (VREF). Both restore phases run inside it, and the sweep starts from its end.
+* supplies ramped in 1 us from every node at zero, as at a power-on. Both
+* restore phases run inside it and bring the input network to VREF, and the
+* sweep starts from its end.
 * The tight tolerances and the supply ramp keep the transient from failing on
 * some mismatch samples.
 if op_slow

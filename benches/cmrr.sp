@@ -5,7 +5,6 @@ sasexg cmrr bench
 *******************************************************************************
 .include sasexg_params.spice
 .include ../cells/sasexg_channel.spice
-.include sasexg_nodeset.spice
 
 vdd   vdd   0  {vdd}
 vref  vref  0  {vref}
@@ -24,9 +23,10 @@ cl    out   0  {cload}
 .control
 set num_threads=1
 * Operating point from a 25 ms transient (optran, no Newton step), with the
-* supplies ramped in 1 us and the input network starting at its nodeset
-* (VREF). Both restore phases run inside it. The tight tolerances and the
-* supply ramp keep the transient from failing on some mismatch samples.
+* supplies ramped in 1 us from every node at zero, as at a power-on. Both
+* restore phases run inside it and bring the input network to VREF. The
+* tight tolerances and the supply ramp keep the transient from failing on
+* some mismatch samples.
 if op_slow
   optran 0 0 0 10u 25m 1u
 else

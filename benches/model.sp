@@ -5,7 +5,6 @@ sasexg model bench, block figures of one corner
 *******************************************************************************
 .include sasexg_params.spice
 .include ../cells/sasexg_channel.spice
-.include sasexg_nodeset.spice
 
 * Device probes of the driver, which is not drawn. The model bench writes
 * this file.

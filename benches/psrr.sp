@@ -5,7 +5,6 @@ sasexg psrr bench
 *******************************************************************************
 .include sasexg_params.spice
 .include ../cells/sasexg_channel.spice
-.include sasexg_nodeset.spice
 
 vdd   vdd   0  dc {vdd} ac 0
 vref  vref  0  {vref}

@@ -5,7 +5,6 @@ sasexg steady bench
 *******************************************************************************
 .include sasexg_params.spice
 .include ../cells/sasexg_channel.spice
-.include sasexg_nodeset.spice
 
 * The thd bench's stimulus, or a full-swing tone with tone_vpp = 3m, held for
 * hold_s. Only the output and VREF are saved.

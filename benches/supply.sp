@@ -5,7 +5,6 @@ sasexg supply bench
 *******************************************************************************
 .include sasexg_params.spice
 .include ../cells/sasexg_channel.spice
-.include sasexg_nodeset.spice
 
 vdd   vdd   0  {vdd}
 vref  vref  0  {vref}

@@ -5,7 +5,6 @@ sasexg swing bench
 *******************************************************************************
 .include sasexg_params.spice
 .include ../cells/sasexg_channel.spice
-.include sasexg_nodeset.spice
 
 .param overdrive_mvpp = 20             $ 2 Vpp asked of the output
 .param floor_mvpp     = 2.5            $ THD row of the specification

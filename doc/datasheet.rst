@@ -1014,8 +1014,9 @@ output from VREF against 100 times the input (``make ecg``).
 ====================
 
 The signal-path benches take their operating point from the end of a
-25 ms transient with the supplies ramped in 1 us and the input network
-starting at VREF, through which both restore phases run. At slow_cold
+25 ms transient with the supplies ramped in 1 us from every node at zero,
+as at a power-on, through which both restore phases run and bring the
+input network to VREF. At slow_cold
 Newton's method finds no operating point for the teraohm input nodes
 (Design Failure Notes, note 4.3), and the sign-off tool notes every bench
 whose point came from a transient. That transient stops in ngspice on some

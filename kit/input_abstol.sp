@@ -13,7 +13,10 @@ sasexg kit check: LNA input nodes against abstol
 .include ../../../cells/sasexg_restore.spice
 .include ../../../cells/sasexg_channel.spice
 .include ../../../benches/sasexg_params.spice
-.include ../../../benches/sasexg_nodeset.spice
+* Newton's method does not find the teraohm input nodes from a zero guess;
+* every node of the input network starts at VREF.
+.nodeset v(xdut.xlna.gp)=0.37 v(xdut.xlna.gn)=0.37 v(xdut.lna_out)=0.37 v(out)=0.37
++ v(xdut.xlna.xrp_d)=0.37 v(xdut.xlna.xrp_w)=0.37 v(xdut.xlna.xrn_d)=0.37 v(xdut.xlna.xrn_w)=0.37
 .options itl1=2000
 
 vdd   vdd   0  {vdd}
