@@ -24,7 +24,7 @@ The LNA core (OTA, capacitor array, pseudo-resistors and restore devices)
 is drawn, and every channel figure below comes from simulations of its
 extracted layout (capacitance only) with the reference, the restore block
 and the driver as schematics. Figures are from the sign-off inside
-``.ci/run`` on a clean clone of commit 0b3529e unless stated. A real-number
+``.ci/run`` on a clean clone of commit 60fac8f unless stated. A real-number
 SystemVerilog model of the channel, with its parameters taken from
 simulations of the blocks at each corner, runs in Icarus Verilog and
 Verilator (section 8).
@@ -495,17 +495,17 @@ release rows reaches both inputs alike and is not stored.
    * - LNA output from VREF after a reversal and rst
      - 1.17
      - 1.19
-     - 1.05
+     - 1.04
      - at most 50
      - mV
    * - LNA output from VREF after power-up, worst of 30 samples
-     - 1.61
+     - 1.62
      -
      -
      - at most 50
      - mV
    * - Driver output from VREF after power-up, worst of 30 samples
-     - 4.28
+     - 4.30
      -
      -
      - at most 50
@@ -516,16 +516,16 @@ release rows reaches both inputs alike and is not stored.
      - 86.9
      - at most 85
      - mV
-   * - LNA output from VREF 20 ms after ramps of 1 us to 100 ms, worst (slow_cold without its 1 ms ramp, whose run stops)
-     - 1.55
+   * - LNA output from VREF 20 ms after ramps of 1 us to 100 ms, worst (tt without its 100 ms ramp, whose run stops)
+     - 1.23
      - 1.44
-     - 1.12
+     - 1.11
      - at most 50
      - mV
    * - LNA output from VREF 20 ms after a 100 us drop to zero or dip to 0.6 V
      - 1.21
-     - 1.14
-     - 1.12
+     - 1.15
+     - 1.11
      - at most 50
      - mV
    * - Restore released again after a 100 us drop to zero or dip to 0.6 V, least
@@ -562,9 +562,9 @@ release rows reaches both inputs alike and is not stored.
 On a 100 ms ramp the ready threshold is crossed well before the ramp
 ends, at about 0.81 V at fast_hot, and the release comes before the
 supply is up. The OTA offset that the restore stored then moves with the
-supply, which is why the 100 ms ramp gives the largest output error at tt
-and slow_cold (1.55 mV and 1.44 mV). The 1 ms ramp at slow_cold stops in
-ngspice since the pseudo-resistor changed (signoff/pending).
+supply, which is why the 100 ms ramp gives the largest output error at
+slow_cold (1.44 mV). The 100 ms ramp at tt stops in ngspice at 73 ms, as
+the loop takes the LNA output from the rising supply (signoff/pending).
 
 6.3 Overload and rst
 --------------------
@@ -862,7 +862,7 @@ The model bench runs the tone of the channel bench (2.5 mVpp at 100 Hz on
 the model for 0.3 s and fits the 100 Hz gain over the last ten mains
 periods. The table gives the result in both simulators against the
 transistors' AC gain at 100 Hz (same run; sign-off inside `.ci/run` of
-commit 0b3529e).
+commit 60fac8f).
 
 .. list-table::
    :header-rows: 1
@@ -1020,8 +1020,10 @@ input network to VREF. At slow_cold
 Newton's method finds no operating point for the teraohm input nodes
 (Design Failure Notes, note 4.3), and the sign-off tool notes every bench
 whose point came from a transient. That transient stops in ngspice on some
-runs with the extracted core; the tolerances and step sizes that let every
-run of the sign-off complete are in Design Failure Notes, note 6.8.
+runs with the extracted core; the tolerances and step sizes with which the
+sign-off's runs complete are in Design Failure Notes, note 6.8, and the
+channel decks start it from zero without nodesets (note 4.10). One run,
+the ramps bench's 100 ms ramp at tt, stops (signoff/pending).
 
 Every run uses gmin=1e-18. At ngspice's default of 1e-12 S, a thousand
 times the stacks' zero-bias conductance, the stacks' inner nodes ran to

@@ -131,8 +131,9 @@ the OTA input node.
 
 From a zero guess Newton's method does not find the teraohm input nodes,
 and ngspice falls back to a transient operating point that leaves them
-where the ramp put them. Every channel deck includes a nodeset file that
-starts the input network at VREF, and sets itl1=2000.
+where the ramp put them. Every channel deck included a nodeset file that
+started the input network at VREF, and set itl1=2000. The channel decks
+no longer take nodesets (note 4.10).
 
 4.3 No operating point at slow_cold
 -----------------------------------
@@ -150,10 +151,11 @@ by resistors of 10 TOhm the point converges at once.
 Fix: the benches that measure the signal path (ac sweep, noise, thd,
 channel, cmrr, loop) take their operating point from the end of a 10 ms
 transient (ngspice optran with no Newton step). The supplies are on from
-its start, the input network starts at its nodeset (VREF) and every other
-node at zero, and the restore holds both inputs at VREF until the timer
-releases, as after a power-on. Without the nodesets two of the 30 cmrr
-samples fail in that transient (timestep too small). At slow_cold the input noise is then
+its start, the input network starts at its nodeset (VREF; in the channel
+decks at zero since note 4.10) and every other node at zero, and the
+restore holds both inputs at VREF until the timer releases, as after a
+power-on. Without the nodesets two of the 30 cmrr samples failed in that
+transient then (timestep too small). At slow_cold the input noise is then
 2.18 uVrms instead of 7.5e8 uVrms, and THD 0.033 % instead of 0.167 %
 (``signoff sim`` noise and thd at slow_cold, schematic). The ac bench
 still prints V(input) - VREF from Newton's point, to show the DC leakage,
@@ -205,6 +207,31 @@ point) and the driver's 77.1 degrees (77.4).
 Once the channel top instantiated sasexg_restore, ``kit/input_abstol.sp``
 stopped with an unknown subcircuit, because it includes each cell file
 by name. The deck now includes cells/sasexg_restore.spice as well.
+
+4.10 Nodesets at the first point of the transient operating point
+-----------------------------------------------------------------
+
+The channel decks' nodesets held the input network and the LNA output at
+VREF at the first point of the 25 ms optran transient and then let go.
+When the extraction lost 36 floating Metal5 islands and nothing else
+(note 9.1), that transient stopped at its first step, every node NaN, on
+sample 20 of the channel and cmrr benches at tt and on the model bench
+at slow_cold with the planted settle-timer fault, which then went
+uncaught. Rerun alone, the channel sample stopped with optran steps of
+5, 10, 20 and 40 us and passed with 15, 25 and 30 us; with 25 us two
+other samples stopped. pivtol=1e-24 or pivrel=1e-2 in every run completed
+these runs but stopped others that had completed (ac, channel, noise and
+thd at fast_hot and slow_cold; the restore and drop runs at slow_cold).
+Without the nodesets the three runs completed, as did all 31 channel runs
+at tt, and the faulted model run missed model_settle, catching the fault;
+the clean-clone sign-off of commit 60fac8f completed every run but the
+ramps bench's 100 ms ramp at tt (note 8.9), which takes no nodesets, and
+each figure that the sign-off of commit 51d8e78 also gave moved by less
+than 0.5 % (but for the two simulators' difference at fast_hot, 1e-8 uV
+there and 0 now). Fix: the channel decks take no
+nodesets. Every node starts at zero, as
+at a power-on, and the power-on restore inside the transient brings the
+input network to VREF.
 
 5. Input network
 ================
@@ -704,8 +731,12 @@ slow_cold, but stopped the 100 ms ramp at tt (also with 2 us steps) and,
 with 4 us, the dip at tt. An option in the deck's control section, or one
 made conditional on the corner's supply, did not take effect, because the
 netlist's options are read before the corner's vdd. The ramps bench is
-left as before the change, and its 1 ms ramp at slow_cold stops at
-0.91 ms (signoff/pending). These settings were found by trying, run by
+left as before the change. Its 1 ms ramp at slow_cold stopped at 0.91 ms;
+since the extraction lost 36 floating islands (note 9.1) that run
+completes, and the 100 ms ramp at tt stops at 73 ms instead, as the loop
+takes the LNA output from the rising supply (signoff/pending). Largest
+steps of 8 us and 12.5 us completed the 100 ms ramp at tt and fast_hot
+but stopped it at slow_cold. These settings were found by trying, run by
 run, which is no general method; the failures move with any change to the
 circuit (Crossing Runs, and signoff/pending, crossing_runs).
 

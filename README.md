@@ -46,7 +46,7 @@ OpenROAD flow.
 
 The table gives each locked row's worst figure over the three corners
 (tt, slow_cold, fast_hot), from the sign-off inside `.ci/run` on a clean
-clone of commit 0b3529e. Channel figures come from the extracted LNA
+clone of commit 60fac8f. Channel figures come from the extracted LNA
 core (capacitance only) with the reference, restore block and driver as
 schematics; each run folder's cells.spice names sasexg_lna as extracted
 by Magic, although the tool's table labels every row of this
@@ -82,8 +82,8 @@ doc/steady_state.rst). Of the
 project's own rows, restore_input_cm is missed (88.8 mV at slow_cold
 against 85 mV), and the element bench's repeat at tighter tolerances
 moves its figure by 4.1 mV at slow_cold, against 1 mV; both are listed in
-signoff/pending, as is one run of the ramps bench (the 1 ms ramp at
-slow_cold) that stops in ngspice. The drawn core's own configuration,
+signoff/pending, as is one run of the ramps bench (the 100 ms ramp at tt)
+that stops in ngspice. The drawn core's own configuration,
 signoff/sasexg_lna.toml, passes DRC, LVS, extraction and its closed-loop
 gain row (SIGNOFF PASS). Every open row and every part not built yet is
 listed in signoff/pending, which CI prints.
@@ -150,19 +150,18 @@ the pseudo-resistors (datasheet, section 10). Today the verdict of
 signoff/sasexg.toml is SIGNOFF OPEN: what fails is all on
 signoff/pending.
 
-A whole `.ci/run` on a clean clone of commit 5c6abe9, with shared/
-beside it and an empty HOME, passed in 43.5 minutes of wall time on 8
-cores of a 2.0 GHz Xeon, with 287.7 minutes of simulation runs added up
+A whole `.ci/run` on a clean clone of commit 60fac8f, with shared/
+beside it and an empty HOME, passed in 26.3 minutes of wall time on 8
+cores of a 2.6 GHz Xeon, with 173.2 minutes of simulation runs added up
 (the sum over every run folder of the time from its deck to the end of
-its log: 286.1 in signoff/sasexg.toml, 1.6 in signoff/sasexg_lna.toml).
-The largest shares are the ramps bench (67.4 minutes), the restore bench
-(60.8), the channel bench over 33 runs (56.6) and the cmrr bench over 30
-samples (27.1). The same circuit and benches (commit 0b3529e) took 21.3
-minutes of wall time and 140.4 minutes added up on the faster 8-core
-machine of the run before; each run there took about half as long. The
-sum is over the budget of about 150 minutes on the slower machine, where
-2 cores would need about 2.4 hours, against the 2 hours that CI has
-there.
+its log: 171.9 in signoff/sasexg.toml, 1.3 in signoff/sasexg_lna.toml).
+The largest shares are the ramps bench (37.9 minutes), the restore bench
+(37.4), the channel bench over 33 runs (34.0) and the cmrr bench over 30
+samples (17.5). The sum is over the budget of about 150 minutes; 2 cores
+of this speed would need about 1.5 hours, within the 2 hours that CI
+has. The run of commit 5c6abe9, on a slower 2.0 GHz machine, took 43.5
+minutes of wall time and 287.7 minutes added up, where 2 cores would need
+about 2.4 hours.
 
 The planted faults are a slipped decimal point in the reference resistor
 (caught by the supply current row), a second restore timer whose current
