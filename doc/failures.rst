@@ -217,19 +217,21 @@ When the extraction lost 36 floating Metal5 islands and nothing else
 (note 9.1), that transient stopped at its first step, every node NaN, on
 sample 20 of the channel and cmrr benches at tt and on the model bench
 at slow_cold with the planted settle-timer fault, which then went
-uncaught. Rerun alone, the channel sample stopped with optran steps of
-5, 10, 20 and 40 us and passed with 15, 25 and 30 us; with 25 us two
-other samples stopped. pivtol=1e-24 or pivrel=1e-2 in every run completed
-these runs but stopped others that had completed (ac, channel, noise and
-thd at fast_hot and slow_cold; the restore and drop runs at slow_cold).
-Without the nodesets the three runs completed, as did all 31 channel runs
-at tt, and the faulted model run missed model_settle, catching the fault;
-the clean-clone sign-off of commit 60fac8f completed every run but the
-ramps bench's 100 ms ramp at tt (note 8.9), which takes no nodesets, and
-each figure that the sign-off of commit 51d8e78 also gave moved by less
-than 0.5 % (but for the two simulators' difference at fast_hot, 1e-8 uV
-there and 0 now). Fix: the channel decks take no
-nodesets. Every node starts at zero, as
+uncaught. Rerun alone, the channel sample's transient stopped with optran
+steps of 5, 10, 20 and 40 us and completed with 15, 25 and 30 us; with
+25 us two other channel samples stopped. pivtol=1e-24 in every run
+completed the two sample-20 runs, but in the next full sign-off stopped
+ac, channel, noise and thd at fast_hot and slow_cold. pivrel=1e-2
+completed them too, but stopped the restore bench's 1 ms ramp at
+slow_cold, the ramps bench's 0.6 V dip at slow_cold and 1 ms ramp at
+fast_hot, and a threshold sample. Without the nodesets the three runs
+completed, as did all 31 channel runs at tt, and the faulted model run
+missed model_settle, catching the fault. The clean-clone sign-off of
+commit 60fac8f then completed every run but the ramps bench's 100 ms
+ramp at tt (note 8.9), which takes no nodesets, and each figure that the
+sign-off of commit 51d8e78 also gave moved by less than 0.5 % (but for
+the two simulators' difference at fast_hot, 1e-8 uV there and 0 now).
+Fix: the channel decks take no nodesets. Every node starts at zero, as
 at a power-on, and the power-on restore inside the transient brings the
 input network to VREF.
 

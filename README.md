@@ -150,16 +150,16 @@ the pseudo-resistors (datasheet, section 10). Today the verdict of
 signoff/sasexg.toml is SIGNOFF OPEN: what fails is all on
 signoff/pending.
 
-A whole `.ci/run` on a clean clone of commit 60fac8f, with shared/
-beside it and an empty HOME, passed in 26.3 minutes of wall time on 8
-cores of a 2.6 GHz Xeon, with 173.2 minutes of simulation runs added up
+A whole `.ci/run` on a clean clone of commit 014c7ae, with shared/
+beside it and an empty HOME, passed in 21.9 minutes of wall time on 8
+cores of a 2.6 GHz Xeon, with 143.8 minutes of simulation runs added up
 (the sum over every run folder of the time from its deck to the end of
-its log: 171.9 in signoff/sasexg.toml, 1.3 in signoff/sasexg_lna.toml).
-The largest shares are the ramps bench (37.9 minutes), the restore bench
-(37.4), the channel bench over 33 runs (34.0) and the cmrr bench over 30
-samples (17.5). The sum is over the budget of about 150 minutes; 2 cores
-of this speed would need about 1.5 hours, within the 2 hours that CI
-has. The run of commit 5c6abe9, on a slower 2.0 GHz machine, took 43.5
+its log: 143.0 in signoff/sasexg.toml, 0.8 in signoff/sasexg_lna.toml),
+within the budget of about 150 minutes. The largest shares are the ramps
+bench (32.8 minutes), the restore bench (28.3), the channel bench over
+33 runs (27.3) and the cmrr bench over 30 samples (14.9). 2 cores of
+this speed would need about 1.3 hours, within the 2 hours that CI has.
+The run of commit 5c6abe9, on a slower 2.0 GHz machine, took 43.5
 minutes of wall time and 287.7 minutes added up, where 2 cores would need
 about 2.4 hours.
 
