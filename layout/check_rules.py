@@ -57,8 +57,10 @@ WIDE_RULES = [
 ]
 
 # Each via lies wholly inside the metal below and the metal above it. The
-# kit's enclosure rules (V1.c to TV2.d) measure only the via edges that lie
-# inside the metal, so a via partly or wholly outside it passes them.
+# kit's enclosure rules (V1.c to V4.c on the metal below, TV1.c, TV1.d,
+# TV2.c and TV2.d on both) measure only the via edges that lie inside the
+# metal, so a via partly or wholly outside it passes them; the metal above
+# Via1 to Via4 has no enclosure rule in the deck.
 VIA_RULES = [
     # name                      via        metal
     ("via1_outside_metal1",     VIA1,      METAL1),

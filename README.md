@@ -111,8 +111,9 @@ from layout/sasexg_lna.py (the GDS is never committed), and `make rules`
 measures on it, with the project's own script layout/check_rules.py, what
 the kit's DRC deck leaves out: the latch-up tie distance (LU.b), the
 wide-metal spacing, and whether every via lies wholly inside the metal
-below and above it (the deck's enclosure rules, V1.c to TV2.d, pass a via
-that lies partly or wholly outside its metal).
+below and above it (the deck's enclosure rules pass a via that lies
+partly or wholly outside its metal, and it has none for the metal above
+Via1 to Via4).
 
 The model bench alone at one corner (block decks on the extracted core,
 then the model in both simulators):
